@@ -1,0 +1,140 @@
+sram16x16 macro at 100 MHz, default trim code
+.include ../spice/sram_column.spice
+.include ../spice/sram_array.spice
+.include ../spice/sram_periph.spice
+.include ../spice/sram_decoder.spice
+.include ../spice/sram_timer.spice
+.include ../spice/sram_ctrl.spice
+.include ../spice/sram16x16.spice
+.include pattern.spice
+.include preset.spice
+
+* SUPPLIES
+* The bench's input buffers and Q loads share VDD, so their power is counted.
+vvddl vddl 0 {vdd}
+vvdd vddh 0 {vddh}
+
+* INPUT BUFFERS
+xbclk clk clk_s vddh 0 sg13g2_buf_2
+xbcen cen cen_s vddh 0 sg13g2_buf_2
+xbwen wen wen_s vddh 0 sg13g2_buf_2
+xba0 a0 a0_s vddh 0 sg13g2_buf_2
+xba1 a1 a1_s vddh 0 sg13g2_buf_2
+xba2 a2 a2_s vddh 0 sg13g2_buf_2
+xba3 a3 a3_s vddh 0 sg13g2_buf_2
+xbd0 d0 d0_s vddh 0 sg13g2_buf_2
+xbd1 d1 d1_s vddh 0 sg13g2_buf_2
+xbd2 d2 d2_s vddh 0 sg13g2_buf_2
+xbd3 d3 d3_s vddh 0 sg13g2_buf_2
+xbd4 d4 d4_s vddh 0 sg13g2_buf_2
+xbd5 d5 d5_s vddh 0 sg13g2_buf_2
+xbd6 d6 d6_s vddh 0 sg13g2_buf_2
+xbd7 d7 d7_s vddh 0 sg13g2_buf_2
+xbd8 d8 d8_s vddh 0 sg13g2_buf_2
+xbd9 d9 d9_s vddh 0 sg13g2_buf_2
+xbd10 d10 d10_s vddh 0 sg13g2_buf_2
+xbd11 d11 d11_s vddh 0 sg13g2_buf_2
+xbd12 d12 d12_s vddh 0 sg13g2_buf_2
+xbd13 d13 d13_s vddh 0 sg13g2_buf_2
+xbd14 d14 d14_s vddh 0 sg13g2_buf_2
+xbd15 d15 d15_s vddh 0 sg13g2_buf_2
+
+* TRIM CODE 4
+vtrim_hi trim_hi 0 {vddh}
+xbt0 trim0 0 vddh 0 sg13g2_buf_2
+xbt1 trim1 0 vddh 0 sg13g2_buf_2
+xbt2 trim2 trim_hi vddh 0 sg13g2_buf_2
+
+* MACRO
+xm clk cen wen a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 trim0 trim1 trim2
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl vddh 0 sram16x16
+
+* Q LOADS
+xlq0 ql0 q0 vddh 0 sg13g2_buf_2
+xcq0 q0 0 cparasitic c=10f
+xlq1 ql1 q1 vddh 0 sg13g2_buf_2
+xcq1 q1 0 cparasitic c=10f
+xlq2 ql2 q2 vddh 0 sg13g2_buf_2
+xcq2 q2 0 cparasitic c=10f
+xlq3 ql3 q3 vddh 0 sg13g2_buf_2
+xcq3 q3 0 cparasitic c=10f
+xlq4 ql4 q4 vddh 0 sg13g2_buf_2
+xcq4 q4 0 cparasitic c=10f
+xlq5 ql5 q5 vddh 0 sg13g2_buf_2
+xcq5 q5 0 cparasitic c=10f
+xlq6 ql6 q6 vddh 0 sg13g2_buf_2
+xcq6 q6 0 cparasitic c=10f
+xlq7 ql7 q7 vddh 0 sg13g2_buf_2
+xcq7 q7 0 cparasitic c=10f
+xlq8 ql8 q8 vddh 0 sg13g2_buf_2
+xcq8 q8 0 cparasitic c=10f
+xlq9 ql9 q9 vddh 0 sg13g2_buf_2
+xcq9 q9 0 cparasitic c=10f
+xlq10 ql10 q10 vddh 0 sg13g2_buf_2
+xcq10 q10 0 cparasitic c=10f
+xlq11 ql11 q11 vddh 0 sg13g2_buf_2
+xcq11 q11 0 cparasitic c=10f
+xlq12 ql12 q12 vddh 0 sg13g2_buf_2
+xcq12 q12 0 cparasitic c=10f
+xlq13 ql13 q13 vddh 0 sg13g2_buf_2
+xcq13 q13 0 cparasitic c=10f
+xlq14 ql14 q14 vddh 0 sg13g2_buf_2
+xcq14 q14 0 cparasitic c=10f
+xlq15 ql15 q15 vddh 0 sg13g2_buf_2
+xcq15 q15 0 cparasitic c=10f
+
+* POWER-UP STATE OF THE PULSE LATCH
+.ic v(xm.xctrl.pclk_i)=0 v(xm.xctrl.pclkb)={vdd}
+
+* POWER-UP STATE OF THE LEVEL CONVERTERS
+.ic v(xm.xp0.xlc.hold)={vddh} v(xm.xp0.xlc.holdb)=0
+.ic v(xm.xp1.xlc.hold)={vddh} v(xm.xp1.xlc.holdb)=0
+.ic v(xm.xp2.xlc.hold)={vddh} v(xm.xp2.xlc.holdb)=0
+.ic v(xm.xp3.xlc.hold)={vddh} v(xm.xp3.xlc.holdb)=0
+.ic v(xm.xp4.xlc.hold)={vddh} v(xm.xp4.xlc.holdb)=0
+.ic v(xm.xp5.xlc.hold)={vddh} v(xm.xp5.xlc.holdb)=0
+.ic v(xm.xp6.xlc.hold)={vddh} v(xm.xp6.xlc.holdb)=0
+.ic v(xm.xp7.xlc.hold)={vddh} v(xm.xp7.xlc.holdb)=0
+.ic v(xm.xp8.xlc.hold)={vddh} v(xm.xp8.xlc.holdb)=0
+.ic v(xm.xp9.xlc.hold)={vddh} v(xm.xp9.xlc.holdb)=0
+.ic v(xm.xp10.xlc.hold)={vddh} v(xm.xp10.xlc.holdb)=0
+.ic v(xm.xp11.xlc.hold)={vddh} v(xm.xp11.xlc.holdb)=0
+.ic v(xm.xp12.xlc.hold)={vddh} v(xm.xp12.xlc.holdb)=0
+.ic v(xm.xp13.xlc.hold)={vddh} v(xm.xp13.xlc.holdb)=0
+.ic v(xm.xp14.xlc.hold)={vddh} v(xm.xp14.xlc.holdb)=0
+.ic v(xm.xp15.xlc.hold)={vddh} v(xm.xp15.xlc.holdb)=0
+
+* RUN
+* A relative tolerance of 1e-3 runs the column bench 2.3 times faster than 1e-4, with its
+* edges within 70 ps of the tighter run (300 ns of the pattern at tt).
+.option reltol=1e-3
+.tran 50p {pattern_stop} 0 200p
+.meas tran i_vddl avg i(vvddl) from={power_from} to={power_to}
+.meas tran i_vdd avg i(vvdd) from={power_from} to={power_to}
+.meas tran power_uw param='-(i_vddl*vdd + i_vdd*vddh)*1e6'
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvddl) i(vvdd)
+run
+let clk = v(clk)
+let q0 = v(q0)
+let q1 = v(q1)
+let q2 = v(q2)
+let q3 = v(q3)
+let q4 = v(q4)
+let q5 = v(q5)
+let q6 = v(q6)
+let q7 = v(q7)
+let q8 = v(q8)
+let q9 = v(q9)
+let q10 = v(q10)
+let q11 = v(q11)
+let q12 = v(q12)
+let q13 = v(q13)
+let q14 = v(q14)
+let q15 = v(q15)
+wrdata macro.dat clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+.endc
+.end

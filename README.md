@@ -1,0 +1,78 @@
+# sram16x16
+
+sram16x16 is a 256-bit SRAM hard macro, 16 words of 16 bits, for IHP SG13G2 with sg13_lv
+devices only. It serves as the scratchpad beside a small RISC core. The array and all
+periphery run on VDDL (0.72 to 0.88 V), and level converters lift the read data to the
+core's VDD (1.08 to 1.32 V). It reads or writes one word per cycle at 100 MHz from -20 to
+85 C.
+
+The cell is a decoupled-read 10T cell with a column footer. A read goes through two
+differential read stacks gated by the stored data, so it never disturbs the latch. A write
+turns every column's footer off, which floats the latch ground, while the write drivers flip
+the cells of the selected row. Read timing comes from a replica bitline with a 3-bit trim on
+pins.
+
+```
+ CLK CEN WEN A[3:0]         D[15:0]                  TRIM[2:0]
+  |   |   |    |               |                         |
+ +v---v---v----v------+        |                 +-------v--------+
+ | sram_ctrl          |  PCLK, RDEN             | sram_timer      |
+ | input latches,     |------------------------>| replica bitline |
+ | pulse latch        |<------------------------| 3-bit trim      |
+ +--+-----------+-----+  DONE                   +-------+---------+
+    | A, A_N    | PRE_N, FOOT, WE, SARST, DIN           | SAE
+ +--v---------+ |  +------------------------------------v--+
+ |sram_decoder| WWL, RWL                                   |
+ | NAND-INV,  |=>| sram_array: 16 sram_column, each with   |
+ | WL drivers |  | 16 sram_cell10t on one VGND and a footer |
+ +------------+  +---------------------+-------------------+
+                          BL[i], BLB[i] |  x16
+                 +----------------------v-------------------+
+                 | sram_periph: sram_colper (precharge,     |
+                 | write driver), sram_sa (sense amplifier),|
+                 | sram_lc (level converter and Q driver)   |
+                 +----------------------+-------------------+
+                                        Q[15:0] at VDD
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed, with their reasons, in
+`signoff/pending`, which CI prints.
+
+## Commands
+
+Build the netlists and run the macro at the typical corner:
+
+```
+make macro
+```
+
+Build everything, run the tests and the whole sign-off (this is what CI runs):
+
+```
+make check
+```
+
+## Tools
+
+The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+numpy, scipy and pytest, and `signoff`, the project's sign-off command. `signoff run`
+judges every row of `signoff/sram16x16.toml` at every corner. Only a last line of
+`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is
+`SIGNOFF OPEN`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells (cell, column periphery, sense amplifier, level converter, gates) |
+| `spice/` | hand SPICE above the leaves; `sram_array.spice` is typed out by `scripts/gen_array.py` |
+| `benches/` | ngspice decks; `pattern.spice`, `preset.spice` and `standby_ic.spice` are typed out by scripts |
+| `scripts/` | generators of the regular netlists and the test pattern |
+| `sram_meas/` | measurements of the benches (errors, clock to Q, split, hold margin) |
+| `tests/` | pytest tests of the measurements and generators; `tests/cases/` holds decks written here |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review table |
