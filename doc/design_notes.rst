@@ -97,6 +97,14 @@ Latches reopened too late at ss_cold
    the same way (NOR of the write select and DONE). The access is still too long at ss_cold,
    which is the open item on ``function_corners``.
 
+Hold time at ss_cold
+   At ss_cold the latches closed about 1 ns after the CLK edge, three stages through the
+   latch enable, while the pattern changes inputs 0.5 ns after the edge. A read that
+   followed a deselected cycle took the next cycle's CEN and was cancelled halfway, and
+   reads took the next address (column bench at ss_cold, VDDL 0.72 V, cycle 75 of the
+   pattern). Each latch now delays its input by a long-channel inverter and a second
+   inverter, about as long as the enable path, so the delays track over corners.
+
 Macro operating point
    With all 256 latches free, the macro's operating point spent about five minutes in gmin
    stepping. Every cell is set by .ic to the inverse checkerboard (``benches/preset.spice``,
