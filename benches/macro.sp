@@ -106,18 +106,20 @@ xcq15 q15 0 cparasitic c=10f
 .ic v(xm.xp15.xlc.hold)={vddh} v(xm.xp15.xlc.holdb)=0
 
 * RUN
-* A relative tolerance of 1e-3 runs the column bench 2.3 times faster than 1e-4, with its
-* edges within 70 ps of the tighter run (300 ns of the pattern at tt).
-.option reltol=1e-3
 .tran 50p {pattern_stop} 0 200p
-.meas tran i_vddl avg i(vvddl) from={power_from} to={power_to}
-.meas tran i_vdd avg i(vvdd) from={power_from} to={power_to}
-.meas tran power_uw param='-(i_vddl*vdd + i_vdd*vddh)*1e6'
+* The power window and supplies reach the control section as vectors. The measures sit
+* there too, since netlist .meas cards make ngspice run the whole transient a second time
+* after the control section.
+.csparam power_from={power_from} power_to={power_to} vddl_v={vdd} vddh_v={vddh}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvddl) i(vvdd)
 run
+meas tran i_vddl avg i(vvddl) from=$&power_from to=$&power_to
+meas tran i_vdd avg i(vvdd) from=$&power_from to=$&power_to
+let power_uw = -(i_vddl * vddl_v + i_vdd * vddh_v) * 1e6
+print power_uw
 let clk = v(clk)
 let q0 = v(q0)
 let q1 = v(q1)

@@ -93,9 +93,6 @@ xcq15 q15 0 cparasitic c=10f
 .ic v(xp15.xlc.hold)={vddh} v(xp15.xlc.holdb)=0
 
 * RUN
-* A relative tolerance of 1e-3 runs the column bench 2.3 times faster than 1e-4, with its
-* edges within 70 ps of the tighter run (300 ns of the pattern at tt).
-.option reltol=1e-3
 .tran 50p {pattern_stop} 0 200p
 .control
 set wr_singlescale

@@ -116,6 +116,22 @@ DONE too late for the cycle
    reset path already adds six stages, so DONE now comes two stages after the detector, as
    SAE does.
 
+Simulation
+----------
+
+Macro transient run twice
+   With .meas cards in the netlist and a control section that runs the transient, ngspice
+   ran the whole macro transient a second time after the control section, doubling the
+   run (21 minutes each pass at tt). The macro deck passes the power window in by .csparam
+   and measures in the control section.
+
+Looser tolerance moves the slow corner
+   A relative tolerance of 1e-3 ran the column bench 2.3 times faster than 1e-4, with its
+   edges within 70 ps at tt (300 ns of the pattern). At ss_cold it moved clock to Q from
+   6.84 to 7.48 ns and the split from 213 to 133 mV, and turned 0 errors into 3, because
+   the access there nearly fills the period. The benches keep the project's 1e-4 and only
+   widen the largest step to 200 ps, which changed nothing measurable.
+
 Measurements
 ------------
 

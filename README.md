@@ -37,7 +37,27 @@ pins.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists with estimated wire loads (nothing is drawn
+yet), simulated by `signoff sim` and `signoff run` on 2026-12-24. The macro rows come from
+the whole macro at the default trim code, the column rows from the column bench (critical
+column 15 with the load of the other 15) at VDDL 0.72 V.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| bit errors at tt, 100 MHz (function_typical) | 0 | 0 | macro bench, tt |
+| bit errors at every corner (function_corners) | 0 | 0 at sf_cold, fs_hot and tt at 0.65 V; 24 at ss_cold | macro bench, each corner |
+| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.47 ns | macro bench, tt |
+| power at tt, alternating read and write | 300 uW | POWER_TT | macro bench, tt |
+| clock to Q at 0.72 V, default code | 5 ns (reported) | 6.84 ns at ss_cold, 2.40 to 4.2 ns elsewhere | column bench |
+| bitline split at 0.72 V, default code | 120 mV (reported) | 213 mV at ss_cold | column bench |
+| hold margin at 0.72 V, mean and sigma of 200 samples | mean - 6 sigma >= 40 mV | lowest mean 270.0 mV (ff_hot), largest sigma 8.39 mV (fs_hot): 219.7 mV | hold bench, every corner |
+| sense amplifier offset sigma, 200 samples | 10 mV | 5.14 to 5.41 mV | sa_offset bench, every corner |
+| array standby current at ff_hot | 1 uA | 0.921 uA | standby bench, ff_hot |
+| precharge one period after power-up, either pulse latch state | 50 mV | 0.049 mV | ctrl bench, every corner |
+| level converter hold, sf, 85 C, VDD 1.32 V | 50 mV, 0 flips | 0.0024 mV, 0 flips | lc_hold bench |
+
+The picked-code rows, the model, the march engine, the flow and the layout are not built
+yet.
 
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
