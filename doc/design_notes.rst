@@ -94,8 +94,9 @@ Latches reopened too late at ss_cold
    reopened 9.5 ns after the CLK edge at ss_cold and VDDL 0.72 V (short column bench, 110 ns
    of the pattern), too late for the next address to be decoded. The enable is now
    NOR(CLK, PCLK), which reopens them at 8.8 ns. The write footer control lost two stages
-   the same way (NOR of the write select and DONE). The access is still too long at ss_cold,
-   which is the open item on ``function_corners``.
+   the same way (NOR of the write select and DONE). The access still fills most of the period
+   at ss_cold: clock to Q is 6.97 ns in the macro run at ss_cold (see the CPU time note), so
+   the slow corner has about 3 ns of margin left.
 
 Hold time at ss_cold
    At ss_cold the latches closed about 1 ns after the CLK edge, three stages through the
@@ -130,7 +131,24 @@ Looser tolerance moves the slow corner
    edges within 70 ps at tt (300 ns of the pattern). At ss_cold it moved clock to Q from
    6.84 to 7.48 ns and the split from 213 to 133 mV, and turned 0 errors into 3, because
    the access there nearly fills the period. The benches keep the project's 1e-4 and only
-   widen the largest step to 200 ps, which changed nothing measurable.
+   widen the largest step to 200 ps, which changed nothing measurable. The whole macro
+   behaved the same way: an earlier macro run at ss_cold at 1e-3 had 24 bit errors (the read
+   right after a write of the same row, and a write after a deselected cycle), while the run
+   at 1e-4 of commit 8321119 has none (see the CPU time note).
+
+CPU time of the macro run (design review DR12)
+   ``signoff sim signoff/sram16x16.toml macro --corner tt`` of commit 8321119, run on
+   2026-12-24 with six ngspice runs sharing the machine's 8 cores, took 48 min 9 s of wall
+   time and 93 min 34 s of user time for its two runs (tt, and tt at VDDL 0.65 V for the
+   stretch row), so one macro run at tt takes about 47 CPU minutes on one core. Its
+   figures: 0 bit errors, clock to Q 2.44 ns, power 206.9 uW (tt); 0 bit errors and 5.71 ns
+   at 0.65 V. The same command at ff_hot took 95 min 48 s of user time (0 errors, 1.26 ns,
+   265.5 uW) and at ss_cold 73 min 31 s (0 errors, 6.97 ns, 176.4 uW; at ss_cold and
+   0.65 V, which no row asks for, every read failed). The macro run is over the 20 minutes
+   that DR12 allows on one core. It needs a cut of about 2.4 times. The only cut found that
+   keeps the whole pattern is a relative tolerance of 1e-3 (21 minutes a run at tt), which
+   moves the slow corner's figures as the note above shows, so it is not taken. Left to
+   try: fewer time points on the idle stretches of the pattern, where no line moves.
 
 Measurements
 ------------

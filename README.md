@@ -45,9 +45,10 @@ column 15 with the load of the other 15) at VDDL 0.72 V.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | bit errors at tt, 100 MHz (function_typical) | 0 | 0 | macro bench, tt |
-| bit errors at every corner (function_corners) | 0 | 0 at sf_cold, fs_hot and tt at 0.65 V; 24 at ss_cold | macro bench, each corner |
-| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.47 ns | macro bench, tt |
-| power at tt, alternating read and write | 300 uW | POWER_TT | macro bench, tt |
+| bit errors at every corner (function_corners) | 0 | 0 at ff_hot and ss_cold | macro bench, ff_hot and ss_cold |
+| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.44 ns | macro bench, tt |
+| bit errors at tt, VDDL 0.65 V (function_0v65, stretch) | 0 | 0, clock to Q 5.71 ns | macro bench, tt at 0.65 V |
+| power at tt, alternating read and write | 300 uW | 206.9 uW | macro bench, tt |
 | clock to Q at 0.72 V, default code | 5 ns (reported) | 6.84 ns at ss_cold, 2.40 to 4.2 ns elsewhere | column bench |
 | bitline split at 0.72 V, default code | 120 mV (reported) | 213 mV at ss_cold | column bench |
 | hold margin at 0.72 V, mean and sigma of 200 samples | mean - 6 sigma >= 40 mV | lowest mean 270.0 mV (ff_hot), largest sigma 8.39 mV (fs_hot): 219.7 mV | hold bench, every corner |
