@@ -150,6 +150,14 @@ CPU time of the macro run (design review DR12)
    moves the slow corner's figures as the note above shows, so it is not taken. Left to
    try: fewer time points on the idle stretches of the pattern, where no line moves.
 
+CPU time of the whole CI (design review DR12)
+   ``.ci/run`` on a clean clone of commit bd07e9f, with an empty HOME, on 2026-12-24 took
+   51 min 48 s of wall time and 406 min of user time on the machine's 8 cores, and ended in
+   SIGNOFF OPEN with 143 tests passed. Its six macro runs (five corners and tt at 0.65 V)
+   ran side by side and took most of the wall time. In that run the macro met
+   ``function_corners`` at all five corners (clock to Q 1.26 ns at ff_hot to 6.97 ns at
+   ss_cold; at tt, ff_hot and ss_cold the same figures as the ``signoff sim`` runs above).
+
 Measurements
 ------------
 

@@ -87,7 +87,7 @@ built yet is named by its row in ``signoff/pending``.
      - The trim bench simulates one critical column with sram_colload for the other 15, and
        planted faults aim at one-corner benches. The macro run's CPU time is measured at tt:
        about 47 CPU minutes a run, over the 20 minutes allowed; no cut that keeps the
-       pattern and the tolerance is found yet.
+       pattern and the tolerance is found yet. The whole CI took 52 minutes on 8 cores.
      - macro run at tt; CPU times in the design notes
    * - DR13
      - A 0.3 um two-high read stack carries 4.4 uA at ss_cold, not 7 uA.

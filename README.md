@@ -38,24 +38,26 @@ pins.
 ## Results
 
 All figures are from the schematic netlists with estimated wire loads (nothing is drawn
-yet), simulated by `signoff sim` and `signoff run` on 2026-12-24. The macro rows come from
+yet), from the CI run (`make check`, which runs `signoff run`) of commit bd07e9f on a clean
+clone on 2026-12-24, which ended in SIGNOFF OPEN. The macro rows come from
 the whole macro at the default trim code, the column rows from the column bench (critical
 column 15 with the load of the other 15) at VDDL 0.72 V.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | bit errors at tt, 100 MHz (function_typical) | 0 | 0 | macro bench, tt |
-| bit errors at every corner (function_corners) | 0 | 0 at ff_hot and ss_cold | macro bench, ff_hot and ss_cold |
-| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.44 ns | macro bench, tt |
+| bit errors at every corner (function_corners) | 0 | 0 at all five corners | macro bench, every corner |
+| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.44 ns (1.26 ns ff_hot to 6.97 ns ss_cold) | macro bench, tt (every corner) |
 | bit errors at tt, VDDL 0.65 V (function_0v65, stretch) | 0 | 0, clock to Q 5.71 ns | macro bench, tt at 0.65 V |
 | power at tt, alternating read and write | 300 uW | 206.9 uW | macro bench, tt |
-| clock to Q at 0.72 V, default code | 5 ns (reported) | 6.84 ns at ss_cold, 2.40 to 4.2 ns elsewhere | column bench |
-| bitline split at 0.72 V, default code | 120 mV (reported) | 213 mV at ss_cold | column bench |
+| clock to Q at 0.72 V, default code | 5 ns (reported) | 6.84 ns at ss_cold, over the limit (a reported row, not a gate); 2.05 to 4.26 ns elsewhere | column bench, every corner |
+| bitline split at 0.72 V, default code | 120 mV (reported) | 201 mV (sf_cold) to 302 mV (fs_hot) | column bench, every corner |
 | hold margin at 0.72 V, mean and sigma of 200 samples | mean - 6 sigma >= 40 mV | lowest mean 270.0 mV (ff_hot), largest sigma 8.39 mV (fs_hot): 219.7 mV | hold bench, every corner |
 | sense amplifier offset sigma, 200 samples | 10 mV | 5.14 to 5.41 mV | sa_offset bench, every corner |
 | array standby current at ff_hot | 1 uA | 0.921 uA | standby bench, ff_hot |
 | precharge one period after power-up, either pulse latch state | 50 mV | 0.049 mV | ctrl bench, every corner |
 | level converter hold, sf, 85 C, VDD 1.32 V | 50 mV, 0 flips | 0.0024 mV, 0 flips | lc_hold bench |
+| read back at 0.72 V, default code | 0 | 0 at every corner | column bench, every corner |
 
 The picked-code rows, the model, the march engine, the flow and the layout are not built
 yet.
