@@ -95,8 +95,8 @@ Latches reopened too late at ss_cold
    of the pattern), too late for the next address to be decoded. The enable is now
    NOR(CLK, PCLK), which reopens them at 8.8 ns. The write footer control lost two stages
    the same way (NOR of the write select and DONE). The access still fills most of the period
-   at ss_cold: clock to Q is 6.97 ns in the macro run at ss_cold (see the CPU time note), so
-   the slow corner has about 3 ns of margin left.
+   at ss_cold: clock to Q is 6.97 ns in the macro run at ss_cold (see the CPU time note),
+   and the latches reopen 8.8 ns after the edge, so little of the 10 ns period is left.
 
 Hold time at ss_cold
    At ss_cold the latches closed about 1 ns after the CLK edge, three stages through the

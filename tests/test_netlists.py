@@ -1,3 +1,4 @@
+import functools
 import pathlib
 import re
 
@@ -10,6 +11,7 @@ ALLOWED_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cparasitic"}
 
 
 def elements(path):
+    """Each element line of a netlist, with its model or cell name (None for a non-X element)."""
     text = path.read_text().replace("\n+", " ")
     for line in text.split("\n"):
         line = line.strip()
@@ -20,11 +22,30 @@ def elements(path):
             yield line, words[-1]
 
 
-def subcircuit_names():
+@functools.lru_cache(maxsize=None)
+def own_cells():
     names = set()
     for path in LEAVES + LEVELS:
         names |= set(re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text()))
-    return {name.lower() for name in names}
+    return frozenset(name.lower() for name in names)
+
+
+def foreign_elements(path, own):
+    """Lines that are neither a kit device of ALLOWED_MODELS nor one of the project's cells."""
+    return [line for line, model in elements(path)
+            if model is None or not (model.lower() in ALLOWED_MODELS or model.lower() in own)]
+
+
+def sizing_faults(path):
+    """Kit devices with junction areas given by hand, and any element with a multiplier."""
+    faults = []
+    for line, model in elements(path):
+        values = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
+        if model and model.lower().startswith("sg13_lv") and {"as", "ad", "ps", "pd"} & values.keys():
+            faults.append(line)
+        elif values.get("m", "1") != "1":
+            faults.append(line)
+    return faults
 
 
 def test_leaf_netlists_are_built():
@@ -33,24 +54,18 @@ def test_leaf_netlists_are_built():
 
 @pytest.mark.parametrize("path", LEAVES + LEVELS, ids=lambda path: path.name)
 def test_only_kit_devices_and_own_cells(path):
-    own = subcircuit_names()
-    for line, model in elements(path):
-        assert model is not None, f"{path.name}: element that is not a kit device or cell: {line}"
-        assert model.lower() in ALLOWED_MODELS or model.lower() in own, f"{path.name}: {line}"
+    assert foreign_elements(path, own_cells()) == [], path.name
 
 
 @pytest.mark.parametrize("path", LEAVES + LEVELS, ids=lambda path: path.name)
 def test_junction_areas_left_to_the_kit_and_no_multiplier(path):
-    for line, model in elements(path):
-        values = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
-        if model and model.lower().startswith("sg13_lv"):
-            assert not {"as", "ad", "ps", "pd"} & values.keys(), f"{path.name}: {line}"
-        assert values.get("m", "1") == "1", f"{path.name}: {line}"
+    assert sizing_faults(path) == [], path.name
 
 
 def test_checks_catch_an_ideal_element(tmp_path):
     bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt bad A B\nr1 A B 1k\nxm1 A B B B sg13_lv_nmos w=1u l=0.13u m=2\n.ends\n")
-    found = list(elements(bad))
-    assert found[0][1] is None
-    assert "m=2" in found[1][0]
+    bad.write_text(".subckt bad A B\nr1 A B 1k\nxm1 A B B B sg13_lv_nmos w=1u l=0.13u m=2\n"
+                   "xm2 A B B B sg13_lv_nmos w=1u l=0.13u as=1p\n.ends\n")
+    assert foreign_elements(bad, frozenset()) == ["r1 A B 1k"]
+    assert sizing_faults(bad) == ["xm1 A B B B sg13_lv_nmos w=1u l=0.13u m=2",
+                                  "xm2 A B B B sg13_lv_nmos w=1u l=0.13u as=1p"]
