@@ -1,14 +1,16 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/sram16x16.toml
+ARRAY_CONFIG := signoff/sram_array.toml
 JOBS ?= $(shell nproc)
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated check test signoff macro clean
+.PHONY: all netlists generated layout layout-rules check test signoff macro clean
 
-all: netlists generated
+all: netlists generated layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +23,23 @@ build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
 
 build/xschem $(HOME)/.xschem:
 	mkdir -p $@
+
+# ARRAY LAYOUT
+# LVS compares devices only, so its schematic is the array netlist without the estimated
+# wire loads that the drawn wires replace.
+layout: build/layout/sram_array.gds build/layout/sram_array_lvs.spice
+
+build/layout/sram_array.gds: layout/sram_array.tcl | build/layout
+	SRAM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_array.tcl
+
+build/layout/sram_array_lvs.spice: build/xschem/sram_cell10t.spice spice/sram_column.spice spice/sram_array.spice | build/layout
+	cat $^ | grep -v cparasitic > $@
+
+build/layout:
+	mkdir -p $@
+
+layout-rules: build/layout/sram_array.gds
+	$(PYTHON) -m sram_meas.layout_rules --gds $< --top sram_array --gate
 
 generated:
 	$(PYTHON) scripts/gen_array.py --check spice/sram_array.spice
@@ -35,9 +54,10 @@ macro: all
 	signoff sim $(CONFIG) macro --corner tt
 
 signoff: all
+	signoff run -j $(JOBS) $(ARRAY_CONFIG)
 	signoff run -j $(JOBS) $(CONFIG)
 
-check: all test signoff
+check: all test layout-rules signoff
 
 clean:
 	rm -rf build
