@@ -38,11 +38,14 @@ xwireq q 0 cparasitic c=10f
 .tran 50p 4.5n
 
 .control
-* Bisection between -60 and +60 mV, 9 halvings (0.23 mV). A split above the offset must raise OUT.
-let low = -0.06
-let high = 0.06
+* Bisection between -32 and +32 mV, 7 halvings (0.5 mV). A split above the offset must raise OUT.
+* The bracket is about six sigma wide on each side. An offset outside it prints no figure, so
+* the run fails rather than report the bracket's edge.
+let edge = 0.032
+let low = -edge
+let high = edge
 let step = 0
-while step < 9
+while step < 7
   let middle = (low + high) / 2
   alterparam split = $&middle
   reset
@@ -56,8 +59,18 @@ while step < 9
   destroy all
   let step = step + 1
 end
-let offset_mv = 1000 * (low + high) / 2
-print offset_mv
+let inside = 0
+if low > -edge
+  if high < edge
+    let inside = 1
+  end
+end
+if inside > 0
+  let offset_mv = 1000 * (low + high) / 2
+  print offset_mv
+else
+  echo "offset outside the search bracket of +-32 mV"
+end
 .endc
 
 .end

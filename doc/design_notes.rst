@@ -158,6 +158,106 @@ CPU time of the whole CI (design review DR12)
    ``function_corners`` at all five corners (clock to Q 1.26 ns at ff_hot to 6.97 ns at
    ss_cold; at tt, ff_hot and ss_cold the same figures as the ``signoff sim`` runs above).
 
+   ``.ci/run`` on a clean clone of commit 2e2b844 (the drawn array added), with an empty
+   HOME, on 2026-12-24, took 1 h 20 min 38 s of wall time and 604.9 min of user time
+   (36,297 s, and 156 s of system time) on the machine's 8 cores, beside up to five study
+   runs for its first six minutes, and ended in SIGNOFF OPEN with exit 0 and 196 tests
+   passed. Every figure of sram16x16 was the same as in the run of bd07e9f except the
+   offset sigma (5.13 to 5.40 mV with the 7-step search). Its macro runs took about 75 CPU
+   minutes each, against 44 to 50 in the run of bd07e9f, with the hold and offset samples
+   sharing the cores. That CI is three times the 200 CPU minutes allowed and would need
+   about five hours on two cores.
+
+Integration settings against a tight reference (design review DR19)
+   We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
+   schematic of commit 2ac2410) at tt under five settings, and at ss_cold under two more
+   beside the runs already in the tool notes. Each setting was a copy of the configuration
+   in ``build/`` with only ``[spice] options`` changed, run on 2026-12-24 with up to eight
+   runs sharing the machine's 8 cores, so the CPU times are rough. The bounds are the same
+   errors as the reference, clock to Q within 1% and split within 3 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - tt: errors, clock to Q, split
+        - ss_cold: errors, clock to Q, split
+        - Within bounds
+      * - gear, reltol 1e-5 (reference)
+        - 0, 3.5429 ns, 245.55 mV
+        - 0, 6.8178 ns, 216.91 mV
+        - 
+      * - gear, 1e-4 (the project's)
+        - 0, 3.5558 ns (+0.4%), 245.78 mV, 1,055 s
+        - 0, 6.8401 ns (+0.3%), 211.92 mV (-5.0 mV)
+        - tt only
+      * - trapezoidal, 3e-4
+        - 0, 3.5880 ns (+1.3%), 249.25 mV (+3.7 mV), 586 s
+        - 0, 6.8456 ns (+0.4%), 214.57 mV (-2.3 mV)
+        - ss_cold only
+      * - trapezoidal, 5e-4
+        - not run
+        - 0, 6.8560 ns (+0.6%), 211.24 mV (-5.7 mV), 423 s
+        - no
+      * - trapezoidal, 1e-3
+        - 0, 3.5999 ns (+1.6%), 252.08 mV (+6.5 mV), 372 s
+        - 0, 6.9662 ns (+2.2%), 215.71 mV (-1.2 mV), 366 s
+        - no
+
+   No setting tried meets the bounds at both corners, and the split error does not shrink
+   steadily with the tolerance. The project keeps gear at 1e-4, whose figures the present
+   rows were judged with, so this item stays open. Settings between the two (gear at 3e-5,
+   trapezoidal at 1e-4) are the next to try.
+   The whole macro at trapezoidal 3e-4 read back with 0 errors at ss_cold (6.997 ns,
+   178.0 uW) in about 32 CPU minutes, against about 37 for gear at 1e-4 in the earlier
+   ``signoff sim`` run. The saving on the macro is much smaller than the 0.54 of the Newton
+   iterations over its first 100 ns suggested, so a tolerance change alone cannot bring the
+   CI under 200 CPU minutes.
+
+CPU time of the offset bench
+   The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it
+   cost about 14 CPU minutes at tt (``signoff sim ... sa_offset --corner tt``), about 70 over
+   the five corners, the largest part of the CI after the macro and column runs. Nearly all
+   of it is the nine transients, not loading. The search now covers -32 to +32 mV, about six
+   sigma, in 7 halvings (0.5 mV), and a sample whose offset lies outside the bracket prints
+   no figure, so its run fails instead of reporting the bracket's edge. At ss_cold, 200
+   samples gave a sigma of 5.34 mV (-15.25 to 15.75 mV) in 623 CPU seconds, a run made with
+   trapezoidal integration at 3e-4 during the study above.
+
+Layout
+------
+
+Drawn cell shape differs from the wire estimates
+   The drawn cell is 2.74 um along the wordline and 3.965 um along the bitline (about the
+   10.9 um2 that the estimates assumed, but turned by 90 degrees). The wordlines are 43.8 um
+   long rather than 67.2 um, and each column holds 63.4 um of cells rather than 41.6 um, so
+   the bitline and VGND wires will carry about half again the estimated length once the
+   column is extracted, and the split at a given code will drop. This is still to be
+   measured on the extracted column.
+
+Bitlines of neighbouring columns side by side
+   In the extracted array of the CI run of commit 2e2b844 (``build/signoff/sram_array``),
+   BL15 carries 23.9 fF of wiring capacitance and BLB15 14.9 fF, of which 11.2 fF lies
+   between BL15 and BLB14 of the next column, because the slices abut with BL of one column
+   beside BLB of the other on Metal2. The estimate was 10.3 fF a bitline with no coupling.
+   In a read the neighbour's falling bitline pulls BL15 down through that coupling, by
+   roughly a third of the neighbour's swing, which can cancel much of a 120 mV split. The
+   slices are to be mirrored so that like lines meet, or a supply line placed between them,
+   before the column is simulated extracted. Each column's VGND carries 21.4 fF against the
+   8.3 fF estimated.
+
+Estimated wire loads in the LVS schematic
+   LVS of the array failed while the schematic held the estimated ``cparasitic`` wire loads,
+   which are ideal elements to the LVS. The layout target writes a copy of the cell, column
+   and array netlists without them into ``build/layout/`` for the LVS.
+
+Rule script as a sign-off bench
+   The project's own LU.b and wide-line spacing script reads the drawn GDS. As a command
+   bench of the array configuration it gives no figure, because ``signoff`` requires a
+   command bench to read ``$SIGNOFF_NETLIST``. Its rows stand in ``signoff/pending`` with a
+   ``tool:`` reason, and ``make check`` runs the script with ``--gate``, which fails on any
+   violation, on a rule with nothing to measure for LU.b, or on a missing or garbled input.
+
 Measurements
 ------------
 

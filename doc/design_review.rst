@@ -3,7 +3,8 @@ Design review
 
 The plan of the macro was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan and reported only faults they could show. A
-second review of the plan added four cases (C1 to C4 below). Each finding is listed with its
+second review of the plan added four cases (C1 to C4 below). A review of the first built
+macro and of the changed plan added DR14 to DR27. Each finding is listed with its
 failing case, its severity, the fix, and the test or run that covers it. A run that is not
 built yet is named by its row in ``signoff/pending``.
 
@@ -94,6 +95,86 @@ built yet is named by its row in ``signoff/pending``.
      - minor
      - Both read-stack devices are 0.5 um at minimum length.
      - ``split`` (pending) and ``standby``
+   * - DR14
+     - TRIM code 7 at ss_cold: DONE comes from the replica detector ahead of SAE, ends RDEN
+       before SAE rises, and every read fails.
+     - serious
+     - Not built yet. DONE is to come from SAE in a read, and from a loaded copy of the SAE
+       buffer in a write or a deselected cycle.
+     - ``timing_order_rebuild`` and ``row_sae_every_code`` in ``signoff/pending``
+   * - DR15
+     - Clock to Q 6.84 ns at ss_cold, set by slow buffers and a late detector, not by the
+       bitline.
+     - serious
+     - Not built yet. Size the path by logical effort to 4.2 ns at ss_cold on the schematic.
+     - ``clk_to_q_4v2_ss_cold`` in ``signoff/pending``; ``clk_to_q_default`` (reported)
+   * - DR16
+     - The replica wordline follows PCLK, 0.6 ns of discharge ahead of the real one at ss_cold.
+     - serious
+     - Not built yet. The replica wordline rises through a copy of the enable path.
+     - ``row_replica_wordline`` in ``signoff/pending``
+   * - DR17
+     - Precharge turns on while the written row's wordline and WE are still up at ss_cold.
+     - serious
+     - Not built yet. The precharge enable waits for WWL, RWL and WE low.
+     - ``row_precharge_after_wordline`` in ``signoff/pending``
+   * - DR18
+     - The input latches reopen 8.4 ns after the edge at ss_cold, 1.6 ns before the next one.
+     - serious
+     - Not built yet. DR15 and DR16 shorten the access.
+     - ``row_latch_reopen`` in ``signoff/pending``
+   * - DR19
+     - CI needs 330 to 410 CPU minutes, over 120 minutes of wall time on two cores, and no
+       integration setting was known to be accurate.
+     - serious
+     - In part. The column bench was compared with gear at reltol 1e-5 at tt and ss_cold, and
+       no setting tried meets the bounds at both (design notes, integration settings), so
+       gear at 1e-4 stays. The offset search lost two of its nine transients.
+     - ``ci_cpu_time`` in ``signoff/pending``; the CPU time of the CI run in the design notes
+   * - DR20
+     - Standby is 0.921 uA at ff_hot against 1 uA, and layout adds junctions and wire.
+     - minor
+     - The array alone is measured on its drawn, extracted netlist.
+     - ``array_standby`` of ``signoff/sram_array.toml`` at ff_hot; ``standby``
+   * - DR21
+     - The offset deck names an absolute path of the kit, and the control bench loads PRE_N
+       with a guess.
+     - minor
+     - Not fixed yet.
+     - the offset and control benches
+   * - DR22
+     - DONE taken only from SAE hangs every write and a deselected power-up.
+     - serious
+     - Not built yet, as part of DR14: DONE from the replica through a copy of the SAE buffer
+       outside reads, and a power-up row from all CEN and WEN latch states.
+     - ``timing_order_rebuild`` and ``ctrl_powerup_cen_wen_states`` in ``signoff/pending``
+   * - DR23
+     - With DONE after SAE the back half of the cycle passes the next edge at ss_cold.
+     - serious
+     - Not built yet. DONE resets RDEN and WREN directly, and the latches reopen on RDEN,
+       WREN and WE low.
+     - ``row_latch_reopen`` in ``signoff/pending``
+   * - DR24
+     - At 84 mV/ns a 1.3 ns bitline budget gives less than 120 mV.
+     - serious
+     - RWL to SAE is budgeted at 1.7 ns with one code step.
+     - ``split`` and ``clk_to_q`` (pending with the trim procedure)
+   * - DR25
+     - The simulation budget comes to about 285 CPU minutes.
+     - serious
+     - In part, as DR19. The column bench still carries 15 data latches and buffers.
+     - ``ci_cpu_time`` in ``signoff/pending``
+   * - DR26
+     - The code is picked where no transistor run checks the model.
+     - serious
+     - Not built yet. The trim bench will calibrate the model at the point of its smallest
+       split.
+     - ``trim_procedure`` and ``model`` in ``signoff/pending``
+   * - DR27
+     - A replica path of row gate and driver alone leads the real wordline by the RDEN line.
+     - minor
+     - Not built yet. The replica path includes a copy of the RDEN gate and buffer.
+     - ``row_replica_wordline`` in ``signoff/pending``
    * - C1
      - The input latches reopen at the falling CLK edge while a long access at ss_cold with a
        3 ns high phase is still writing, so new data reaches the write drivers.

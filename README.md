@@ -39,7 +39,7 @@ pins.
 
 All figures are from the schematic netlists with estimated wire loads (nothing is drawn
 yet), from the CI run (`make check`, which runs `signoff run`) of commit bd07e9f on a clean
-clone on 2026-12-24, which ended in SIGNOFF OPEN. The macro rows come from
+clone on 2026-12-24, which ended in SIGNOFF OPEN. The run of commit 2e2b844 gave the same figures except the offset row. The macro rows come from
 the whole macro at the default trim code, the column rows from the column bench (critical
 column 15 with the load of the other 15) at VDDL 0.72 V.
 
@@ -53,14 +53,26 @@ column 15 with the load of the other 15) at VDDL 0.72 V.
 | clock to Q at 0.72 V, default code | 5 ns (reported) | 6.84 ns at ss_cold, over the limit (a reported row, not a gate); 2.05 to 4.26 ns elsewhere | column bench, every corner |
 | bitline split at 0.72 V, default code | 120 mV (reported) | 201 mV (sf_cold) to 302 mV (fs_hot) | column bench, every corner |
 | hold margin at 0.72 V, mean and sigma of 200 samples | mean - 6 sigma >= 40 mV | lowest mean 270.0 mV (ff_hot), largest sigma 8.39 mV (fs_hot): 219.7 mV | hold bench, every corner |
-| sense amplifier offset sigma, 200 samples | 10 mV | 5.14 to 5.41 mV | sa_offset bench, every corner |
+| sense amplifier offset sigma, 200 samples | 10 mV | 5.13 to 5.40 mV (CI run of 2e2b844, 7-step search) | sa_offset bench, every corner |
 | array standby current at ff_hot | 1 uA | 0.921 uA | standby bench, ff_hot |
 | precharge one period after power-up, either pulse latch state | 50 mV | 0.049 mV | ctrl bench, every corner |
 | level converter hold, sf, 85 C, VDD 1.32 V | 50 mV, 0 flips | 0.0024 mV, 0 flips | lc_hold bench |
 | read back at 0.72 V, default code | 0 | 0 at every corner | column bench, every corner |
 
-The picked-code rows, the model, the march engine, the flow and the layout are not built
-yet.
+The array (256 cells and 16 footers) is drawn by `layout/sram_array.tcl` and signed off in
+its own configuration, `signoff/sram_array.toml`. Its rows come from the extracted array in
+the run of `.ci/run` on a clean clone of commit 2e2b844 on 2026-12-24:
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| DRC errors, kit deck | 0 | 0 | sram_array, drc |
+| LVS | match | matched, 2,576 devices | sram_array, lvs |
+| array standby current at ff_hot, extracted | 1 uA | 0.462 uA | array_standby bench, ff_hot |
+| LU.b, largest distance to a substrate tie (own script) | 20 um | 2.29 um, 0 violations | `make layout-rules` |
+| area | reported | 44.44 x 64.83 um (2881 um2), cell 2.74 x 3.965 um | sram_array, lvs |
+
+The macro and column benches still simulate the schematic column with estimated wire
+loads. The picked-code rows, the model, the march engine and the flow are not built yet.
 
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
@@ -73,6 +85,13 @@ Build the netlists and run the macro at the typical corner:
 make macro
 ```
 
+Draw the array and check it against the kit's LU.b and wide-metal rules with the project's
+own script:
+
+```
+make layout layout-rules
+```
+
 Build everything, run the tests and the whole sign-off (this is what CI runs):
 
 ```
@@ -81,9 +100,10 @@ make check
 
 ## Tools
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-numpy, scipy and pytest, and `signoff`, the project's sign-off command. `signoff run`
-judges every row of `signoff/sram16x16.toml` at every corner. Only a last line of
+The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with numpy, scipy, pytest and klayout, and `signoff`, the project's
+sign-off command. `signoff run`
+judges every row of `signoff/sram16x16.toml` and `signoff/sram_array.toml` at every corner. Only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is
 `SIGNOFF OPEN`.
 
@@ -97,5 +117,6 @@ judges every row of `signoff/sram16x16.toml` at every corner. Only a last line o
 | `scripts/` | generators of the regular netlists and the test pattern |
 | `sram_meas/` | measurements of the benches (errors, clock to Q, split, hold margin) |
 | `tests/` | pytest tests of the measurements and generators; `tests/cases/` holds decks written here |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the Magic script that draws the cell, the column and the array, and the plot script |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
