@@ -1,8 +1,5 @@
 lc_hold: sram_lc holds both states for 20 us each with OUT and OUTB low
 
-.include ../build/xschem/sram_lc.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * SUPPLIES
 vvddl vddl 0 {vdd}
 vvdd vddh 0 {vddh}

@@ -1,9 +1,5 @@
 sa_offset: input offset of sram_sa by bisection on the bitline split
 
-.include ../build/xschem/sram_sa.spice
-.include ../build/xschem/sram_lc.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * Split is v(BL) - v(BLB) in volts. Only the lowered line moves.
 .param split=0
 .param drop_bl={max(-split, 0)}

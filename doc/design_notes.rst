@@ -203,11 +203,17 @@ Integration settings against a tight reference (design review DR19)
         - 0, 3.5999 ns (+1.6%), 252.08 mV (+6.5 mV), 372 s
         - 0, 6.9662 ns (+2.2%), 215.71 mV (-1.2 mV), 366 s
         - no
+      * - trapezoidal, 1e-4
+        - 0, 3.5511 ns (+0.2%), 246.01 mV (+0.5 mV), 642 s
+        - 0, 6.8316 ns (+0.2%), 214.73 mV (-2.2 mV), 627 s
+        - both
 
-   No setting tried meets the bounds at both corners, and the split error does not shrink
-   steadily with the tolerance. The project keeps gear at 1e-4, whose figures the present
-   rows were judged with, so this item stays open. Settings between the two (gear at 3e-5,
-   trapezoidal at 1e-4) are the next to try.
+   Of the settings tried, only trapezoidal integration at 1e-4 meets the bounds at both
+   corners, and the split error does not shrink steadily with the tolerance of the others.
+   The trapezoidal runs at 1e-4 were made with ``signoff sim`` on copies of the
+   configuration of commit 4f64f73 (the same column schematic as 2ac2410), with five other
+   runs sharing the cores. They cost about the same as gear at 1e-4, so the change buys
+   accuracy at ss_cold rather than time.
    The whole macro at trapezoidal 3e-4 read back with 0 errors at ss_cold (6.997 ns,
    178.0 uW) in about 32 CPU minutes, against about 37 for gear at 1e-4 in the earlier
    ``signoff sim`` run. The saving on the macro is much smaller than the 0.54 of the Newton
