@@ -2,9 +2,10 @@
 # Sizes in um. A cell is centred on x = 0 and spans y = 0 to CELL_H. From the bottom: VSS line
 # and substrate tie (shared with the cell below), read stacks, RWL, WWL, latch NMOS and write
 # access, the cross-couple, PMOS in the N-well, VDDL line and well tie (shared with the cell
-# above). Metal2 runs along the column: BL, VDDL, VGND, VSS, BLB.
+# above). Metal2 runs along the column: shield, BL, VDDL, VGND, VSS, BLB, shield. The shields
+# are VSS lines centred on the cell's sides, each shared with the next column.
 
-set HALF_W 1.37
+set HALF_W 1.625
 set CELL_W [expr {2 * $HALF_W}]
 set CELL_H 3.965
 set ROWS 16
@@ -61,7 +62,7 @@ proc draw_cell {} {
         rect pdiff [expr {$x - 0.15}] 3.155 [expr {$x + 0.15}] 3.455
         cut pdc $x 3.305 0.16
     }
-    rect nwell -1.40 2.845 1.40 $top
+    rect nwell -$hw 2.845 $hw $top
 
     foreach s {-1 1} {
         # Data gates: QB on the left (MDBL, MNQ, MPQ), Q on the right, one poly each.
@@ -136,6 +137,13 @@ proc draw_cell {} {
     }
     via1 -0.55 $top x
     via1 0.55 0 x
+
+    # Bitline shields on the cell sides. A falling bitline of one column must not couple into
+    # the bitline of the next, whose split may be read against it.
+    foreach x [list -$hw $hw] {
+        rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $top
+        via1 $x 0 y
+    }
 
     # Read band and above up by 0.05 um: the tie's pSD 0.3 um from the NMOS gates (pSD.j).
     # PMOS band and above up by 0.04 um more: Metal1 space at the Q contact (M1.b).
