@@ -25,15 +25,19 @@ build/xschem $(HOME)/.xschem:
 	mkdir -p $@
 
 # ARRAY LAYOUT
-# LVS compares devices only, so its schematic is the array netlist without the estimated
-# wire loads that the drawn wires replace.
-layout: build/layout/sram_array.gds build/layout/sram_array_lvs.spice
+# One Magic run draws the array and writes the column on its own, the leaf of the macro.
+layout: build/layout/sram_array.gds build/layout/sram_column.gds \
+	build/layout/sram_array_lvs.spice build/layout/sram_column_lvs.spice
 
-build/layout/sram_array.gds: layout/sram_array.tcl | build/layout
-	SRAM_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_array.tcl
+build/layout/sram_array.gds build/layout/sram_column.gds &: layout/sram_array.tcl | build/layout
+	SRAM_GDS=build/layout/sram_array.gds SRAM_COLUMN_GDS=build/layout/sram_column.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/sram_array.tcl
 
 build/layout/sram_array_lvs.spice: build/xschem/sram_cell10t.spice spice/sram_column.spice spice/sram_array.spice | build/layout
-	cat $^ | grep -v cparasitic > $@
+	cat $^ > $@
+
+build/layout/sram_column_lvs.spice: build/xschem/sram_cell10t.spice spice/sram_column.spice | build/layout
+	cat $^ > $@
 
 build/layout:
 	mkdir -p $@

@@ -190,25 +190,20 @@ proc draw_column {} {
     rect m2 0.45 -1.06 0.65 0
 }
 
-# ARRAY
-proc draw_array {} {
-    global HALF_W CELL_W CELL_H ROWS COLUMNS
-    load sram_array
-    for {set c 0} {$c < $COLUMNS} {incr c} {
-        set x [expr {$c * $CELL_W}]
-        box values $x 0 $x 0
-        getcell sram_column child 0 0
-        identify col$c
-    }
-
-    # FOOT: the shared poly gate, brought to Metal1 at the left edge.
+# PORTS
+# FOOT and the wordlines are brought out at the left edge of the column at X = 0, the
+# bitlines (suffixed with SUFFIX) and supplies at the top of the column at X.
+proc left_ports {} {
+    global HALF_W CELL_H ROWS
     set xl [expr {-$HALF_W}]
+
+    # FOOT: the shared poly gate, brought to Metal1.
     rect poly [expr {$xl - 0.55}] -0.87 $xl -0.74
     rect poly [expr {$xl - 0.57}] -0.955 [expr {$xl - 0.25}] -0.655
     cut pc [expr {$xl - 0.41}] -0.805 0.16
     port_label FOOT m1 [expr {$xl - 0.57}] -0.955 [expr {$xl - 0.25}] -0.655
 
-    # Wordlines, labelled on their Metal1 at the left edge of column 0.
+    # Wordlines on their Metal1
     for {set r 0} {$r < $ROWS} {incr r} {
         foreach {name yc} {RWL 1.23 WWL 1.71} {
             if {$r % 2 == 0} {
@@ -219,23 +214,23 @@ proc draw_array {} {
             port_label $name$r m1 $xl [expr {$y - 0.08}] [expr {$xl + 0.3}] [expr {$y + 0.08}]
         }
     }
+}
 
-    # Bitlines and supplies, labelled on their Metal2 at the top of each column.
+proc bitline_ports {x suffix} {
+    global CELL_H ROWS
     set yt [expr {$ROWS * $CELL_H}]
-    for {set c 0} {$c < $COLUMNS} {incr c} {
-        set x [expr {$c * $CELL_W}]
-        port_label BL$c m2 [expr {$x - 1.215}] [expr {$yt - 0.4}] [expr {$x - 1.015}] $yt
-        port_label BLB$c m2 [expr {$x + 1.015}] [expr {$yt - 0.4}] [expr {$x + 1.215}] $yt
-    }
+    port_label BL$suffix m2 [expr {$x - 1.215}] [expr {$yt - 0.4}] [expr {$x - 1.015}] $yt
+    port_label BLB$suffix m2 [expr {$x + 1.015}] [expr {$yt - 0.4}] [expr {$x + 1.215}] $yt
+}
+
+proc supply_ports {} {
+    global CELL_H ROWS
+    set yt [expr {$ROWS * $CELL_H}]
     port_label VDDL m2 -0.65 [expr {$yt - 0.4}] -0.45 $yt
     port_label VSS m2 0.45 [expr {$yt - 0.4}] 0.65 $yt
+}
 
-    # Port order as in spice/sram_array.spice.
-    set order {}
-    foreach group {BL BLB WWL RWL} {
-        for {set i 0} {$i < 16} {incr i} { lappend order $group$i }
-    }
-    lappend order FOOT VDDL VSS
+proc number_ports {order} {
     set index 1
     foreach name $order {
         select clear
@@ -245,16 +240,67 @@ proc draw_array {} {
     }
 }
 
+proc wordline_names {} {
+    global ROWS
+    set names {}
+    foreach group {WWL RWL} {
+        for {set r 0} {$r < $ROWS} {incr r} { lappend names $group$r }
+    }
+    return $names
+}
+
+# ARRAY
+proc draw_array {} {
+    global CELL_W COLUMNS
+    load sram_array
+    for {set c 0} {$c < $COLUMNS} {incr c} {
+        set x [expr {$c * $CELL_W}]
+        box values $x 0 $x 0
+        getcell sram_column child 0 0
+        identify col$c
+    }
+
+    left_ports
+    for {set c 0} {$c < $COLUMNS} {incr c} {
+        bitline_ports [expr {$c * $CELL_W}] $c
+    }
+    supply_ports
+
+    # Port order as in spice/sram_array.spice
+    set order {}
+    foreach group {BL BLB} {
+        for {set c 0} {$c < $COLUMNS} {incr c} { lappend order $group$c }
+    }
+    number_ports [concat $order [wordline_names] FOOT VDDL VSS]
+}
+
+# COLUMN AS A LEAF
+# The column's own ports are drawn only after the array is written, because the array must
+# carry no labels below its top cell.
+proc column_ports {} {
+    load sram_column
+    left_ports
+    bitline_ports 0 ""
+    supply_ports
+    number_ports [concat BL BLB [wordline_names] FOOT VDDL VSS]
+}
+
+proc write_gds {cell variable default} {
+    set gds $default
+    if {[info exists ::env($variable)]} { set gds $::env($variable) }
+    file mkdir [file dirname $gds]
+    load $cell
+    select top cell
+    gds write $gds
+    puts "$cell: wrote $gds"
+}
+
 
 draw_cell
 draw_column
 draw_array
+write_gds sram_array SRAM_GDS build/layout/sram_array.gds
 
-set gds build/layout/sram_array.gds
-if {[info exists ::env(SRAM_GDS)]} { set gds $::env(SRAM_GDS) }
-file mkdir [file dirname $gds]
-load sram_array
-select top cell
-gds write $gds
-puts "sram_array: wrote $gds"
+column_ports
+write_gds sram_column SRAM_COLUMN_GDS build/layout/sram_column.gds
 quit -noprompt

@@ -5,71 +5,72 @@
 
 * WORDLINES
 * Gates of 15 columns as one device each: two 0.3 um write access gates or two 0.5 um
-* read-stack gates a column. The whole line's wire, 67.2 um at 0.2 fF/um, is here too.
+* read-stack gates a column. The wire is that of 15 extracted columns (1.061 fF of WWL and
+* 0.972 fF of RWL in each), since column 15 brings its own.
 xmw0 VSS WWL0 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw0 WWL0 VSS cparasitic c=13.44f
+xcw0 WWL0 VSS cparasitic c=15.92f
 xmr0 VSS RWL0 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr0 RWL0 VSS cparasitic c=13.44f
+xcr0 RWL0 VSS cparasitic c=14.58f
 xmw1 VSS WWL1 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw1 WWL1 VSS cparasitic c=13.44f
+xcw1 WWL1 VSS cparasitic c=15.92f
 xmr1 VSS RWL1 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr1 RWL1 VSS cparasitic c=13.44f
+xcr1 RWL1 VSS cparasitic c=14.58f
 xmw2 VSS WWL2 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw2 WWL2 VSS cparasitic c=13.44f
+xcw2 WWL2 VSS cparasitic c=15.92f
 xmr2 VSS RWL2 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr2 RWL2 VSS cparasitic c=13.44f
+xcr2 RWL2 VSS cparasitic c=14.58f
 xmw3 VSS WWL3 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw3 WWL3 VSS cparasitic c=13.44f
+xcw3 WWL3 VSS cparasitic c=15.92f
 xmr3 VSS RWL3 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr3 RWL3 VSS cparasitic c=13.44f
+xcr3 RWL3 VSS cparasitic c=14.58f
 xmw4 VSS WWL4 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw4 WWL4 VSS cparasitic c=13.44f
+xcw4 WWL4 VSS cparasitic c=15.92f
 xmr4 VSS RWL4 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr4 RWL4 VSS cparasitic c=13.44f
+xcr4 RWL4 VSS cparasitic c=14.58f
 xmw5 VSS WWL5 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw5 WWL5 VSS cparasitic c=13.44f
+xcw5 WWL5 VSS cparasitic c=15.92f
 xmr5 VSS RWL5 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr5 RWL5 VSS cparasitic c=13.44f
+xcr5 RWL5 VSS cparasitic c=14.58f
 xmw6 VSS WWL6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw6 WWL6 VSS cparasitic c=13.44f
+xcw6 WWL6 VSS cparasitic c=15.92f
 xmr6 VSS RWL6 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr6 RWL6 VSS cparasitic c=13.44f
+xcr6 RWL6 VSS cparasitic c=14.58f
 xmw7 VSS WWL7 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw7 WWL7 VSS cparasitic c=13.44f
+xcw7 WWL7 VSS cparasitic c=15.92f
 xmr7 VSS RWL7 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr7 RWL7 VSS cparasitic c=13.44f
+xcr7 RWL7 VSS cparasitic c=14.58f
 xmw8 VSS WWL8 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw8 WWL8 VSS cparasitic c=13.44f
+xcw8 WWL8 VSS cparasitic c=15.92f
 xmr8 VSS RWL8 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr8 RWL8 VSS cparasitic c=13.44f
+xcr8 RWL8 VSS cparasitic c=14.58f
 xmw9 VSS WWL9 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw9 WWL9 VSS cparasitic c=13.44f
+xcw9 WWL9 VSS cparasitic c=15.92f
 xmr9 VSS RWL9 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr9 RWL9 VSS cparasitic c=13.44f
+xcr9 RWL9 VSS cparasitic c=14.58f
 xmw10 VSS WWL10 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw10 WWL10 VSS cparasitic c=13.44f
+xcw10 WWL10 VSS cparasitic c=15.92f
 xmr10 VSS RWL10 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr10 RWL10 VSS cparasitic c=13.44f
+xcr10 RWL10 VSS cparasitic c=14.58f
 xmw11 VSS WWL11 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw11 WWL11 VSS cparasitic c=13.44f
+xcw11 WWL11 VSS cparasitic c=15.92f
 xmr11 VSS RWL11 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr11 RWL11 VSS cparasitic c=13.44f
+xcr11 RWL11 VSS cparasitic c=14.58f
 xmw12 VSS WWL12 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw12 WWL12 VSS cparasitic c=13.44f
+xcw12 WWL12 VSS cparasitic c=15.92f
 xmr12 VSS RWL12 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr12 RWL12 VSS cparasitic c=13.44f
+xcr12 RWL12 VSS cparasitic c=14.58f
 xmw13 VSS WWL13 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw13 WWL13 VSS cparasitic c=13.44f
+xcw13 WWL13 VSS cparasitic c=15.92f
 xmr13 VSS RWL13 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr13 RWL13 VSS cparasitic c=13.44f
+xcr13 RWL13 VSS cparasitic c=14.58f
 xmw14 VSS WWL14 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw14 WWL14 VSS cparasitic c=13.44f
+xcw14 WWL14 VSS cparasitic c=15.92f
 xmr14 VSS RWL14 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr14 RWL14 VSS cparasitic c=13.44f
+xcr14 RWL14 VSS cparasitic c=14.58f
 xmw15 VSS WWL15 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=10 m=1
-xcw15 WWL15 VSS cparasitic c=13.44f
+xcw15 WWL15 VSS cparasitic c=15.92f
 xmr15 VSS RWL15 VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
-xcr15 RWL15 VSS cparasitic c=13.44f
+xcr15 RWL15 VSS cparasitic c=14.58f
 
 * COLUMN CONTROLS
 * 15 footers of 1 um

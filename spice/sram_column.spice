@@ -23,11 +23,4 @@ xc15 BL BLB WWL15 RWL15 VGND VDDL VSS sram_cell10t
 * One NMOS for 16 cells. It only carries latch leakage and the discharge of VGND
 * at the end of a write, so it needs no read current.
 XMFOOT VGND FOOT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
-* WIRE LOADS
-* bitlines: 16 x 2.6 um of column plus 10 um to the periphery, 51.6 um at 0.2 fF/um
-xwbl BL VSS cparasitic c=10.3f
-xwblb BLB VSS cparasitic c=10.3f
-* virtual ground: 16 x 2.6 um of column, 41.6 um at 0.2 fF/um
-xwvgnd VGND VSS cparasitic c=8.3f
 .ends sram_column
