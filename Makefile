@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules check test signoff macro clean
+.PHONY: all netlists generated layout layout-rules check test signoff macro crossings clean
 
 all: netlists generated layout
 
@@ -58,6 +58,13 @@ signoff: all
 	signoff run -j $(JOBS) $(CONFIG)
 
 check: all test layout-rules signoff
+
+# CROSSINGS
+# Outside CI. The column bench takes about 11 CPU minutes a crossing, SKIP=trim leaves it out.
+CROSSING_JOBS ?= 2
+SKIP ?=
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS) $(if $(SKIP),--skip $(SKIP))
 
 clean:
 	rm -rf build
