@@ -1,5 +1,4 @@
 sram16x16 macro at 100 MHz, default trim code
-.include ../spice/sram_column.spice
 .include ../spice/sram_array.spice
 .include ../spice/sram_periph.spice
 .include ../spice/sram_decoder.spice

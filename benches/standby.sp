@@ -1,6 +1,5 @@
 sram_array standby current
 .include ../spice/sram_array.spice
-.include ../spice/sram_column.spice
 .include ../spice/sram_periph.spice
 
 * SUPPLIES

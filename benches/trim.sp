@@ -1,5 +1,4 @@
 sram16x16 column bench: critical column 15 with the load of the other 15, default trim code
-.include ../spice/sram_column.spice
 .include ../spice/sram_colload.spice
 .include ../spice/sram_periph.spice
 .include ../spice/sram_decoder.spice
