@@ -70,7 +70,7 @@ let lost = 0
 let margin_mv = 1e3
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let state = v(xarray.xcol{$i}.xc{$r}.q) - v(xarray.xcol{$i}.xc{$r}.qb)
+    let state = v(xarray.xcol{$i}.xc{$r}_q) - v(xarray.xcol{$i}.xc{$r}_qb)
     let last = length(state) - 1
     let sign = 1 - 2 * (($r + $i) % 2)
     let cell_mv = state[$&last] * sign * 1e3

@@ -1,0 +1,34 @@
+import pathlib
+import tomllib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PAIRS = [
+    ("signoff/sram16x16.toml", "signoff/sram16x16_crossings.toml"),
+    ("signoff/sram_array.toml", "signoff/sram_array_crossings.toml"),
+]
+
+
+def load(name):
+    with open(ROOT / name, "rb") as handle:
+        return tomllib.load(handle)
+
+
+@pytest.mark.parametrize("main, crossing", PAIRS)
+def test_crossings_run_the_signed_off_circuit(main, crossing):
+    main, crossing = load(main), load(crossing)
+    assert crossing["library"] == main["library"]
+    assert crossing["spice"] == main["spice"]
+    benches = {bench["name"]: bench for bench in main["bench"]}
+    for bench in crossing["bench"]:
+        assert bench == benches[bench["name"]]
+
+
+@pytest.mark.parametrize("main, crossing", PAIRS)
+def test_crossing_rows_are_specification_rows(main, crossing):
+    names = {row["name"] for row in load(main).get("spec", [])}
+    names |= {row["name"] for row in load(main.replace(".toml", ".limits.toml"))["spec"]}
+    for row in load(crossing)["spec"]:
+        assert row["name"] in names
+        assert "min" not in row and "max" not in row
