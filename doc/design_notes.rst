@@ -237,20 +237,28 @@ Drawn cell shape differs from the wire estimates
    The drawn cell is 2.74 um along the wordline and 3.965 um along the bitline (about the
    10.9 um2 that the estimates assumed, but turned by 90 degrees). The wordlines are 43.8 um
    long rather than 67.2 um, and each column holds 63.4 um of cells rather than 41.6 um, so
-   the bitline and VGND wires will carry about half again the estimated length once the
-   column is extracted, and the split at a given code will drop. This is still to be
-   measured on the extracted column.
+   the bitline and VGND wires carry about half again the estimated length.
 
 Bitlines of neighbouring columns side by side
    In the extracted array of the CI run of commit 2e2b844 (``build/signoff/sram_array``),
-   BL15 carries 23.9 fF of wiring capacitance and BLB15 14.9 fF, of which 11.2 fF lies
-   between BL15 and BLB14 of the next column, because the slices abut with BL of one column
-   beside BLB of the other on Metal2. The estimate was 10.3 fF a bitline with no coupling.
-   In a read the neighbour's falling bitline pulls BL15 down through that coupling, by
-   roughly a third of the neighbour's swing, which can cancel much of a 120 mV split. The
-   slices are to be mirrored so that like lines meet, or a supply line placed between them,
-   before the column is simulated extracted. Each column's VGND carries 21.4 fF against the
-   8.3 fF estimated.
+   BL15 carried 23.9 fF of wiring capacitance and BLB15 14.9 fF, of which 11.2 fF lay
+   between BL15 and BLB14 of the next column, because the slices abutted with BL of one
+   column beside BLB of the other on Metal2. In a read the neighbour's falling bitline pulls
+   BL15 down through that coupling, by roughly a third of the neighbour's swing, which can
+   cancel much of a 120 mV split. We now run a VSS line on Metal2 along each side of the
+   cell, shared with the next column, which widens the cell from 2.74 to 3.25 um and the
+   array from 2881 to 3418.5 um2. In the extracted array of ``signoff run
+   signoff/sram_array.toml`` on commit dd8bdb9, BL15 carries 22.45 fF, 10.54 fF of it to VSS,
+   8.24 fF to VDDL and 0.41 fF to BLB14.
+
+Split lost to the extracted bitline
+   With the drawn column as the leaf of the macro, the column bench at tt (``signoff sim``
+   on commit 5dd4a49, gear at 1e-4) read back with 0 errors, clock to
+   Q 3.5629 ns against 3.5558 ns on the schematic, but the split fell from 245.78 to
+   199.75 mV. The bitline carries 22.45 fF of wire where the schematic had 10.3 fF, while the
+   replica bitline in the timer still carries the estimate, so the timer fires as early as
+   before on a slower bitline. The replica bitline is to take the extracted bitline's wire
+   load as part of the timing rebuild (``timing_order_rebuild`` in ``signoff/pending``).
 
 Estimated wire loads in the LVS schematic
    LVS of the array failed while the schematic held the estimated ``cparasitic`` wire loads,
@@ -264,6 +272,89 @@ Rule script as a sign-off bench
    ``tool:`` reason, and ``make check`` runs the script with ``--gate``, which fails on any
    violation, on a rule with nothing to measure for LU.b, or on a missing or garbled input.
 
+Crossings
+---------
+
+Crossings of the five corners, run by ``make crossings`` and never by CI
+   Each block's shortest bench runs once at four crossings: ``slow_cold`` (ss, -20 C, VDDL
+   0.72 V, VDD 1.32 V, worst-case passives), ``fast_hot_low`` (ff, 85 C, VDDL 0.72 V, VDD
+   1.08 V, best-case passives), and passives against transistors, ``slow_bcs`` (ss_cold with
+   best-case resistors and capacitors) and ``fast_wcs`` (ff_hot with worst-case ones). The
+   run below was ``make crossings CROSSING_JOBS=2`` on commit dd8bdb9, whose only
+   uncommitted change was to these notes. It took 24.3 minutes of wall time and 49 CPU
+   minutes, with the drawn, extracted column in the column and standby benches.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - slow_cold
+        - fast_hot_low
+        - slow_bcs
+        - fast_wcs
+      * - hold_snm_mean (mV)
+        - at least 40
+        - 327.48
+        - 278.85
+        - 327.48
+        - 325.61
+      * - sa_offset_sigma, 5 samples (mV)
+        - at most 10
+        - 6.32
+        - 6.92
+        - 6.32
+        - 7.06
+      * - standby (uA)
+        - at most 1
+        - 0.00027
+        - 0.821
+        - 0.00027
+        - 0.920
+      * - array_standby, drawn array (uA)
+        - at most 1
+        - 0.000077
+        - 0.414
+        - 0.000077
+        - 0.462
+      * - ctrl_powerup (mV)
+        - at most 50
+        - 0.049
+        - 0.022
+        - 0.053
+        - 0.020
+      * - lc_hold (mV), lc_hold_flips
+        - at most 50, 0
+        - 0.000011, 0
+        - 0.0063, 0
+        - 0.000011, 0
+        - 0.0061, 0
+      * - readback_0v72_default (bits)
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - clk_to_q_default (ns)
+        - at most 5
+        - 6.848, missed
+        - 2.104
+        - 6.741, missed
+        - 1.272
+      * - split_default (mV)
+        - at least 120
+        - 173.17
+        - 194.67
+        - 182.91
+        - 249.47
+
+   No block stopped working. Clock to Q at the default code misses 5 ns at both slow
+   crossings, as it does at ss_cold, and stays in ``signoff/pending`` under
+   ``clk_to_q_4v2_ss_cold`` until the timing rebuild. The script first printed no figure for
+   the sampled offset row, because it read the crossing from a field that ends in a comma
+   ("slow_cold, sigma of 5 samples"). The figures above are from the run's own
+   ``values.csv``, and the script now splits that field on commas too.
+
 Measurements
 ------------
 
@@ -271,6 +362,13 @@ ngspice control language
    ``$r.q`` reads ``.q`` as part of the variable name (``{$r}.q`` works), ``vector(16)``
    holds 0 to 15, not zeros, a parameter named ``ln`` collides with the function, and a
    netlist ``.meas`` result is not visible inside ``.control``.
+
+Preset of an extracted column
+   The extracted column is flat, so a storage node that the schematic names
+   ``xcol0.xc0.q`` is ``xcol0.xc0_q`` in the macro. ngspice only warns about an ``.ic`` on a
+   node that does not exist and ignores it, so the preset of the macro and standby benches
+   was silently lost, and the standby bench's data check failed on the missing vector.
+   ``scripts/gen_preset.py`` now writes the flat names, and the standby bench reads them.
 
 Equal time stamps
    The measurement rejects a waveform whose time does not increase. Two break points one

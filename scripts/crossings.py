@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import pathlib
 import subprocess
 import sys
@@ -39,7 +40,7 @@ def read_values(path):
         return values
     with open(path, newline="") as handle:
         for line in csv.DictReader(handle):
-            crossing = line["where"].split()[0].split("/")[0]
+            crossing = re.split(r"[\s,/]", line["where"])[0]
             values[(line["row"], crossing)] = line["value"]
     return values
 

@@ -32,3 +32,21 @@ def test_crossing_rows_are_specification_rows(main, crossing):
     for row in load(crossing)["spec"]:
         assert row["name"] in names
         assert "min" not in row and "max" not in row
+
+
+def test_values_of_sampled_rows_keep_their_crossing(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
+    crossings = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(crossings)
+    values = tmp_path / "values.csv"
+    values.write_text(
+        "row,where,value,unit,netlist\n"
+        "hold_snm_mean,slow_cold,327.48,,schematic\n"
+        'sa_offset_sigma,"fast_wcs, sigma of 5 samples",7.06,,schematic\n'
+        "readback_0v72_default,slow_bcs vdd=0.72,0,,schematic\n"
+    )
+    read = crossings.read_values(values)
+    assert read[("hold_snm_mean", "slow_cold")] == "327.48"
+    assert read[("sa_offset_sigma", "fast_wcs")] == "7.06"
+    assert read[("readback_0v72_default", "slow_bcs")] == "0"
