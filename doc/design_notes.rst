@@ -187,7 +187,7 @@ Integration settings against a tight reference (design review DR19)
         - 0, 3.5429 ns, 245.55 mV
         - 0, 6.8178 ns, 216.91 mV
         - 
-      * - gear, 1e-4 (the project's)
+      * - gear, 1e-4 (the project's until commit 91dcd32)
         - 0, 3.5558 ns (+0.4%), 245.78 mV, 1,055 s
         - 0, 6.8401 ns (+0.3%), 211.92 mV (-5.0 mV)
         - tt only
@@ -203,7 +203,7 @@ Integration settings against a tight reference (design review DR19)
         - 0, 3.5999 ns (+1.6%), 252.08 mV (+6.5 mV), 372 s
         - 0, 6.9662 ns (+2.2%), 215.71 mV (-1.2 mV), 366 s
         - no
-      * - trapezoidal, 1e-4
+      * - trapezoidal, 1e-4 (the project's now)
         - 0, 3.5511 ns (+0.2%), 246.01 mV (+0.5 mV), 642 s
         - 0, 6.8316 ns (+0.2%), 214.73 mV (-2.2 mV), 627 s
         - both
@@ -219,6 +219,12 @@ Integration settings against a tight reference (design review DR19)
    ``signoff sim`` run. The saving on the macro is much smaller than the 0.54 of the Newton
    iterations over its first 100 ns suggested, so a tolerance change alone cannot bring the
    CI under 200 CPU minutes.
+
+   We now run every bench with trapezoidal integration at 1e-4. Before the change the whole
+   macro, with the drawn and extracted column, ran at that setting (``signoff sim`` on a copy
+   of the configuration of commit 91dcd32, with up to eight other runs sharing the cores). At
+   ss_cold it read back with 0 errors (6.981 ns, 181.9 uW) in 33.7 CPU minutes, and at ff_hot
+   with 0 errors (1.269 ns, 275.8 uW) in 37.4 CPU minutes.
 
 CPU time of the offset bench
    The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it

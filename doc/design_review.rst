@@ -127,9 +127,10 @@ built yet is named by its row in ``signoff/pending``.
      - CI needs 330 to 410 CPU minutes, over 120 minutes of wall time on two cores, and no
        integration setting was known to be accurate.
      - serious
-     - In part. The column bench was compared with gear at reltol 1e-5 at tt and ss_cold, and
-       no setting tried meets the bounds at both (design notes, integration settings), so
-       gear at 1e-4 stays. The offset search lost two of its nine transients.
+     - In part. The column bench was compared with gear at reltol 1e-5 at tt and ss_cold.
+       Of the settings tried only trapezoidal integration at 1e-4 meets the bounds at both
+       (design notes, integration settings), and every bench now runs with it. The offset
+       search lost two of its nine transients. The CI is still over 200 CPU minutes.
      - ``ci_cpu_time`` in ``signoff/pending``; the CPU time of the CI run in the design notes
    * - DR20
      - Standby is 0.921 uA at ff_hot against 1 uA, and layout adds junctions and wire.
