@@ -141,7 +141,9 @@ built yet is named by its row in ``signoff/pending``.
      - The offset deck names an absolute path of the kit, and the control bench loads PRE_N
        with a guess.
      - minor
-     - Not fixed yet.
+     - In part. The offset and level converter hold decks take the leaf netlists from the
+       sign-off's cells file and name no path of the kit. The control bench's PRE_N load is
+       still an estimate.
      - the offset and control benches
    * - DR22
      - DONE taken only from SAE hangs every write and a deselected power-up.
