@@ -66,7 +66,9 @@ xcq15 q15 0 cparasitic c=10f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q15) v(bl15) v(blb15) v(sae)
+save v(clk) v(q15) v(bl15) v(blb15) v(sae) v(rwlr) v(we) v(pre_n) v(en)
+save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 run
 let clk = v(clk)
 let q15 = v(q15)
@@ -74,5 +76,15 @@ let bl = v(bl15)
 let blb = v(blb15)
 let sae = v(sae)
 wrdata column.dat clk q15 bl blb sae
+
+* TIMING ORDER
+* One row is up at a time, so the sum of the rows stands for the addressed wordline.
+let rwl = v(rwl0) + v(rwl1) + v(rwl2) + v(rwl3) + v(rwl4) + v(rwl5) + v(rwl6) + v(rwl7) + v(rwl8) + v(rwl9) + v(rwl10) + v(rwl11) + v(rwl12) + v(rwl13) + v(rwl14) + v(rwl15)
+let wwl = v(wwl0) + v(wwl1) + v(wwl2) + v(wwl3) + v(wwl4) + v(wwl5) + v(wwl6) + v(wwl7) + v(wwl8) + v(wwl9) + v(wwl10) + v(wwl11) + v(wwl12) + v(wwl13) + v(wwl14) + v(wwl15)
+let rwlr = v(rwlr)
+let we = v(we)
+let pre_n = v(pre_n)
+let en = v(en)
+wrdata order.dat clk rwl rwlr wwl we pre_n en
 .endc
 .end
