@@ -5,9 +5,11 @@
 * LATCH ENABLE
 * Open only while CLK is low and RDEN, WREN and WE are low at the far ends of their lines.
 * With its enable low no wordline driver can rise, so the next address may pass the
-* latches and the decoder while the wordlines are still falling.
-xquiet RDEN WREN WE quiet VDDL VSS sram_nor3
-xbusy quiet busy VDDL VSS sram_inv4
+* latches and the decoder while the wordlines are still falling. The lows meet in a NAND,
+* as in the precharge enable, because a NOR3 held the latches shut to 8.2 ns at ss_cold.
+xqr RDEN rden_low VDDL VSS sram_inv4
+xqw WREN wren_low VDDL VSS sram_inv4
+xbusy rden_low wren_low we_low busy VDDL VSS sram_nand3
 xlen CLK busy len VDDL VSS sram_nor2x4
 xleb len ENB VDDL VSS sram_inv16
 xlee ENB EN VDDL VSS sram_inv16
@@ -51,34 +53,46 @@ xsetwr CLK ckwr setwr_n VDDL VSS sram_nand2x4
 * PCLK, RDEN and WREN are set-reset latches of the same size, each driving its own line,
 * so PCLK is the copy of RDEN that starts the replica wordline in every access. DONE_N
 * resets all three directly. RDEN and WREN also reset whenever PCLK is clear, so no
-* power-up state can leave one set without the replica that ends it.
+* power-up state can leave one set without the replica that ends it. Two reset gates in
+* parallel drive the four output gates of each latch.
 xpc0 setpc_n pclkb PCLK VDDL VSS sram_nand2x4
 xpc1 setpc_n pclkb PCLK VDDL VSS sram_nand2x4
 xpc2 setpc_n pclkb PCLK VDDL VSS sram_nand2x4
 xpc3 setpc_n pclkb PCLK VDDL VSS sram_nand2x4
-xpcr DONE_N PCLK VDDL pclkb VDDL VSS sram_nand3
+xpcr0 DONE_N PCLK VDDL pclkb VDDL VSS sram_nand3
+xpcr1 DONE_N PCLK VDDL pclkb VDDL VSS sram_nand3
 xrd0 setrd_n rdenb RDEN VDDL VSS sram_nand2x4
 xrd1 setrd_n rdenb RDEN VDDL VSS sram_nand2x4
 xrd2 setrd_n rdenb RDEN VDDL VSS sram_nand2x4
 xrd3 setrd_n rdenb RDEN VDDL VSS sram_nand2x4
-xrdr DONE_N RDEN PCLK rdenb VDDL VSS sram_nand3
+xrdr0 DONE_N RDEN PCLK rdenb VDDL VSS sram_nand3
+xrdr1 DONE_N RDEN PCLK rdenb VDDL VSS sram_nand3
 xwr0 setwr_n wrenb WREN VDDL VSS sram_nand2x4
 xwr1 setwr_n wrenb WREN VDDL VSS sram_nand2x4
 xwr2 setwr_n wrenb WREN VDDL VSS sram_nand2x4
 xwr3 setwr_n wrenb WREN VDDL VSS sram_nand2x4
-xwrr DONE_N WREN PCLK wrenb VDDL VSS sram_nand3
+xwrr0 DONE_N WREN PCLK wrenb VDDL VSS sram_nand3
+xwrr1 DONE_N WREN PCLK wrenb VDDL VSS sram_nand3
 
 * PRECHARGE
 * Off from the set pulse, and back on only once PCLK, the replica wordline and WE are all
 * low. The replica wordline has a read wordline's load, heavier than a write wordline's,
-* so it falls last of every wordline.
-xidle PCLK RWLR WE idle_a VDDL VSS sram_nor3
-xidb idle_a idle_b VDDL VSS sram_inv4
-xidc idle_b idle VDDL VSS sram_inv16
+* so it falls last of every wordline. The three lows meet in a NAND because a stack of
+* three PMOS at ss_cold took 1.5 ns to follow the replica wordline down.
+xidp PCLK pclk_low VDDL VSS sram_inv4
+xidr RWLR rwlr_low VDDL VSS sram_inv4
+xidw WE we_low VDDL VSS sram_inv4
+xidle0 pclk_low rwlr_low we_low idle_n VDDL VSS sram_nand3
+xidle1 pclk_low rwlr_low we_low idle_n VDDL VSS sram_nand3
+xidc idle_n idle VDDL VSS sram_inv16
 xpre0 setpr_n idle PRE_N VDDL VSS sram_nand2x4
 xpre1 setpr_n idle PRE_N VDDL VSS sram_nand2x4
 xpre2 setpr_n idle PRE_N VDDL VSS sram_nand2x4
 xpre3 setpr_n idle PRE_N VDDL VSS sram_nand2x4
+xpre4 setpr_n idle PRE_N VDDL VSS sram_nand2x4
+xpre5 setpr_n idle PRE_N VDDL VSS sram_nand2x4
+xpre6 setpr_n idle PRE_N VDDL VSS sram_nand2x4
+xpre7 setpr_n idle PRE_N VDDL VSS sram_nand2x4
 
 * SENSE AMPLIFIER RESET
 * Released while RDEN is high. The reset returns three stages after RDEN falls, six after

@@ -8,10 +8,10 @@ xmenn VSS PCLK VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
 xcen PCLK VSS cparasitic c=10.4f
 
 * REPLICA WORDLINE
-* The 41 replica stack gates load it as 32 read-stack gates and 10 fF of wire load a
-* real read wordline, so the line carries only 8.4 fF more.
+* The 41 replica stack gates and the precharge inverter load it as 32 read-stack gates
+* and 10 fF of wire load a real read wordline, so the line carries only 6.2 fF more.
 xwd VDDL PCLK RWLR VDDL VSS sram_wldrv
-xcrwl RWLR VSS cparasitic c=8.4f
+xcrwl RWLR VSS cparasitic c=6.2f
 
 * REPLICA BITLINE
 * Precharged from the far end of PRE_N, as the real columns are. Its stacks and the
@@ -72,8 +72,11 @@ xs40 rbl RWLR g2 VSS sram_rstack
 * DETECTOR
 * NAND2 gates with tied inputs: two parallel PMOS over two stacked NMOS raise the
 * threshold, which still sits near 0.15 V at ss_cold because the PMOS turn on late.
+* Four of them drive the twelve sense enable gates.
 xdet0 rbl rbl det VDDL VSS sram_nand2x4
 xdet1 rbl rbl det VDDL VSS sram_nand2x4
+xdet2 rbl rbl det VDDL VSS sram_nand2x4
+xdet3 rbl rbl det VDDL VSS sram_nand2x4
 
 * SENSE ENABLE
 * Only while SARST is released, so SAE stays low in a write and falls only after the sense
@@ -94,8 +97,9 @@ xsd3 sae_n SAE VDDL VSS sram_inv16
 * The same buffer, enabled while SARST and PCLK are high, into the load of the SAE line:
 * 16 sense amplifiers with two 3 um isolation PMOS and a 6 um tail each, and 77 um of
 * line. PCLK in the enable ends DONE once the latches are clear, without waiting for the
-* replica bitline to recharge.
-xcpe SARST PCLK cpe_n VDDL VSS sram_nand2
+* replica bitline to recharge. Its enable gate is a wide NAND, since a small one took 1.1 ns
+* at ss_cold to lift the enable buffer, which held DONE_N low to 9.6 ns.
+xcpe SARST PCLK cpe_n VDDL VSS sram_nand2x4
 xcpb cpe_n cpe VDDL VSS sram_inv16
 xcg0 det cpe saec_n VDDL VSS sram_nand2x4
 xcg1 det cpe saec_n VDDL VSS sram_nand2x4
@@ -112,7 +116,12 @@ xmsaen VSS saec VSS VSS sg13_lv_nmos w=96u l=0.13u ng=32 m=1
 xcsaec saec VSS cparasitic c=15.4f
 
 * DONE
-* From SAE at the far end of its line in a read, and from the copy otherwise.
+* From SAE at the far end of its line in a read, and from the copy otherwise. Six gates
+* pull DONE_N down into the nine reset and write gates it drives.
 xdone0 SAE saec DONE_N VDDL VSS sram_nor2x4
 xdone1 SAE saec DONE_N VDDL VSS sram_nor2x4
+xdone2 SAE saec DONE_N VDDL VSS sram_nor2x4
+xdone3 SAE saec DONE_N VDDL VSS sram_nor2x4
+xdone4 SAE saec DONE_N VDDL VSS sram_nor2x4
+xdone5 SAE saec DONE_N VDDL VSS sram_nor2x4
 .ends sram_timer
