@@ -34,7 +34,7 @@ xdec al0 al1 al2 al3 an0 an1 an2 an3 rden wren
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vddl 0 sram_decoder
-xtim pclk pre_n sarst trim0 trim1 trim2 rwlr sae done_n vddl 0 sram_timer
+xtim pclk rden pre_n sarst trim0 trim1 trim2 rwlr sae done_n vddl 0 sram_timer
 
 * DATA LATCH OF COLUMN 15
 * The other 15 latches only load EN and ENB, so sram_colload carries their gates.

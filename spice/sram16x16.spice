@@ -12,7 +12,7 @@ xdec al0 al1 al2 al3 an0 an1 an2 an3 rden wren
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + VDDL VSS sram_decoder
-xtim pclk pre_n sarst TRIM0 TRIM1 TRIM2 rwlr sae done_n VDDL VSS sram_timer
+xtim pclk rden pre_n sarst TRIM0 TRIM1 TRIM2 rwlr sae done_n VDDL VSS sram_timer
 
 * ARRAY
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -1,4 +1,4 @@
-.subckt sram_timer PCLK PRE_N SARST TRIM0 TRIM1 TRIM2 RWLR SAE DONE_N VDDL VSS
+.subckt sram_timer PCLK RDEN PRE_N SARST TRIM0 TRIM1 TRIM2 RWLR SAE DONE_N VDDL VSS
 
 * REPLICA ENABLE LINE
 * PCLK carries the load of the RDEN line: 15 more driver enables and 52 um of line, so
@@ -94,12 +94,14 @@ xsd2 sae_n SAE VDDL VSS sram_inv16
 xsd3 sae_n SAE VDDL VSS sram_inv16
 
 * SENSE ENABLE COPY
-* The same buffer, enabled while SARST and PCLK are high, into the load of the SAE line:
+* The same buffer, enabled while PCLK is high and RDEN low, into the load of the SAE line:
 * 16 sense amplifiers with two 3 um isolation PMOS and a 6 um tail each, and 77 um of
 * line. PCLK in the enable ends DONE once the latches are clear, without waiting for the
-* replica bitline to recharge. Its enable gate is a wide NAND, since a small one took 1.1 ns
-* at ss_cold to lift the enable buffer, which held DONE_N low to 9.6 ns.
-xcpe SARST PCLK cpe_n VDDL VSS sram_nand2x4
+* replica bitline to recharge. RDEN in the enable keeps the copy off in a read. SARST was
+* used first, but it is released 2.2 ns after RDEN at ss_cold, and at code 0 the copy
+* fired DONE before SAE.
+xcpr RDEN rden_low VDDL VSS sram_inv
+xcpe rden_low PCLK cpe_n VDDL VSS sram_nand2x4
 xcpb cpe_n cpe VDDL VSS sram_inv16
 xcg0 det cpe saec_n VDDL VSS sram_nand2x4
 xcg1 det cpe saec_n VDDL VSS sram_nand2x4
