@@ -117,6 +117,47 @@ DONE too late for the cycle
    reset path already adds six stages, so DONE now comes two stages after the detector, as
    SAE does.
 
+Bitlines left low after a write at ss_cold
+   The first column bench run of the rebuilt control at ss_cold (VDDL 0.72 V, code 4,
+   commit e801071) lost SAE in cycle 18, the first read after the 16 writes, and every
+   bitline stayed low after its write. A short write bench (the first 62 ns of the
+   pattern at ss_cold) showed PRE_N back on 9.7 ns after the edge, which left 0.4 ns of
+   precharge, and DONE_N held low to 9.6 ns. Each step of the back half was a small gate
+   with a large fan-out at ss_cold:
+
+   - The NOR3 of PCLK, the replica wordline and WE (three stacked 1.8 um PMOS) took
+     1.5 to 1.9 ns to follow the replica wordline down.
+   - The minimum NAND2 that enables the DONE copy took 1.1 ns to lift its sixteen-times
+     buffer, so the copy and DONE_N stayed on long after PCLK had fallen.
+   - Two NOR2 gates pulled DONE_N into nine reset and write gates.
+
+   The lows now meet in NAND3 gates of inverted signals, PRE_N has eight drivers, each
+   enable latch has two reset gates, six gates drive DONE_N, the copy enable is a
+   four-times NAND, and four detector gates drive the twelve sense enable gates. In the
+   short bench PRE_N came back at 8.6 ns and DONE_N rose at 7.7 ns. The column bench at
+   ss_cold then read the whole pattern with 0 errors (commit 9f19826).
+
+Latch enable NOR3
+   The input latches reopened through a NOR3 of RDEN, WREN and WE, with the same stacked
+   PMOS. The lows now meet in a NAND3, as in the precharge enable. The column bench at
+   ss_cold still gives 7.91 ns from the edge (commit 9f19826), over the 7 ns row, because
+   DONE itself comes late.
+
+DONE copy fired in a read
+   With the faster copy enable, the control bench at ss_cold and code 0 counted 4 reads
+   in which DONE came from the copy before SAE. The copy was enabled by SARST and PCLK,
+   and SARST is released 2.2 ns after RDEN at ss_cold, while the replica at code 0 fires
+   about 2 ns after PCLK. The copy is now enabled by PCLK and the inverse of RDEN, which
+   rise from latches of the same size, so the copy is off in a read long before the
+   replica can fire. The timer has an RDEN port for it.
+
+SARST released late
+   SARST is buffered from RDEN and carries the reset devices of 16 sense amplifiers. Its
+   first stages were a minimum inverter and a four-times inverter, so SARST was released
+   2.2 ns after RDEN at ss_cold, and at code 0 SAE waited for it (4.5 ns after the CLK
+   edge in the control bench). The buffer is now an inv4, an inv16 and four inv16 in
+   parallel, about a fan-out of four a stage.
+
 Simulation
 ----------
 

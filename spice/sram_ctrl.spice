@@ -96,11 +96,15 @@ xpre7 setpr_n idle PRE_N VDDL VSS sram_nand2x4
 
 * SENSE AMPLIFIER RESET
 * Released while RDEN is high. The reset returns three stages after RDEN falls, six after
-* SAE, which covers regeneration and the level converter flip.
-xsr1 RDEN sr1 VDDL VSS sram_inv
-xsr2 sr1 sr2 VDDL VSS sram_inv4
+* SAE, which covers regeneration and the level converter flip. Each stage is about a
+* fan-out of four, because minimum first stages released SARST 2.2 ns after RDEN at ss_cold
+* and held SAE back at code 0.
+xsr1 RDEN sr1 VDDL VSS sram_inv4
+xsr2 sr1 sr2 VDDL VSS sram_inv16
 xsr3 sr2 SARST VDDL VSS sram_inv16
 xsr4 sr2 SARST VDDL VSS sram_inv16
+xsr5 sr2 SARST VDDL VSS sram_inv16
+xsr6 sr2 SARST VDDL VSS sram_inv16
 
 * WRITE
 * FOOT comes back on one stage after DONE_N, while WWL is still high, so the new state
