@@ -149,7 +149,9 @@ DONE copy fired in a read
    and SARST is released 2.2 ns after RDEN at ss_cold, while the replica at code 0 fires
    about 2 ns after PCLK. The copy is now enabled by PCLK and the inverse of RDEN, which
    rise from latches of the same size, so the copy is off in a read long before the
-   replica can fire. The timer has an RDEN port for it.
+   replica can fire. The timer has an RDEN port for it. DONE then waited for SAE in every
+   read, and with SARST still slow the column bench at ss_cold had 1 error, a smallest
+   split of 15.9 mV and latches reopening at 8.42 ns (commit 77d0228).
 
 SARST released late
    SARST is buffered from RDEN and carries the reset devices of 16 sense amplifiers. Its
@@ -157,6 +159,34 @@ SARST released late
    2.2 ns after RDEN at ss_cold, and at code 0 SAE waited for it (4.5 ns after the CLK
    edge in the control bench). The buffer is now an inv4, an inv16 and four inv16 in
    parallel, about a fan-out of four a stage.
+
+Rebuild at ss_cold, runs so far
+   Column bench (``signoff sim``, VDDL 0.72 V, default code 4) and control bench on the
+   schematic, commit 55620a4 unless named. One ngspice thread each, on a shared machine.
+
+   ==========  =====  ==========  =========  ========  ===========  ==========  ========
+   Corner      Error  Clock to Q  Split      Replica   Precharge    Latches     CPU
+               bits   (ns)        (mV)       lead (ns) wait (ns)    open (ns)   (min)
+   ==========  =====  ==========  =========  ========  ===========  ==========  ========
+   ss_cold     0      5.10        63.1       0.99      1.52         7.91        13.3
+   sf_cold     0      3.03        103.1      0.035     0.95         4.87        13.0
+   tt [1]_     0      2.88        179.7      0.056     0.79         4.12        12.7
+   ff_hot [2]_ 0      1.70        179.7      0.035     0.46         3.35        13.8
+   ==========  =====  ==========  =========  ========  ===========  ==========  ========
+
+   .. [1] commit 9f19826, before the DONE copy and SARST changes
+   .. [2] commit 77d0228, before the SARST change
+
+   The control bench met both of its rows at tt (PRE_N 0.18 mV after one period, no read
+   missed, DONE 160 ps after SAE, 7.9 CPU minutes). At ss_cold it missed both: one read of
+   eight at code 7 overran the period, and a copy that powered up set with the CEN latch
+   selected had PRE_N at 758 mV after one period (7.3 CPU minutes). The early SAE at
+   ss_cold now samples a bitline that started up to 0.99 ns after the replica, because the
+   next row select settles after the edge, so the split fell to 63 mV although every bit
+   was read correctly. At sf_cold the earlier SAE leaves 103 mV at the default code, below
+   the 120 mV row. fs_hot has not been run. The back half is the next step: DONE to PCLK
+   low takes 1.0 ns, PCLK low to the replica wordline low 1.2 ns, and the replica wordline
+   to PRE_N 2.0 ns at ss_cold.
 
 Simulation
 ----------
