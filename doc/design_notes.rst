@@ -177,8 +177,9 @@ Rebuild at ss_cold, runs so far
    .. [1] commit 9f19826, before the DONE copy and SARST changes
    .. [2] commit 77d0228, before the SARST change
 
-   The control bench met both of its rows at tt (PRE_N 0.18 mV after one period, no read
-   missed, DONE 160 ps after SAE, 7.9 CPU minutes). At ss_cold it missed both: one read of
+   The control bench met both of its rows at tt, ff_hot and sf_cold (PRE_N at most
+   0.41 mV after one period, no read missed, DONE 80 to 280 ps after SAE, 7.9 to 8.3 CPU
+   minutes). At ss_cold it missed both: one read of
    eight at code 7 overran the period, and a copy that powered up set with the CEN latch
    selected had PRE_N at 758 mV after one period (7.3 CPU minutes). The early SAE at
    ss_cold now samples a bitline that started up to 0.99 ns after the replica, because the
