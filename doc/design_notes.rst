@@ -170,6 +170,7 @@ Rebuild at ss_cold, runs so far
    ==========  =====  ==========  =========  ========  ===========  ==========  ========
    ss_cold     0      5.10        63.1       0.99      1.52         7.91        13.3
    sf_cold     0      3.03        103.1      0.035     0.95         4.87        13.0
+   fs_hot      0      2.33        172.9      0.047     0.67         3.61        12.5
    tt [1]_     0      2.88        179.7      0.056     0.79         4.12        12.7
    ff_hot [2]_ 0      1.70        179.7      0.035     0.46         3.35        13.8
    ==========  =====  ==========  =========  ========  ===========  ==========  ========
@@ -185,7 +186,7 @@ Rebuild at ss_cold, runs so far
    ss_cold now samples a bitline that started up to 0.99 ns after the replica, because the
    next row select settles after the edge, so the split fell to 63 mV although every bit
    was read correctly. At sf_cold the earlier SAE leaves 103 mV at the default code, below
-   the 120 mV row. fs_hot has not been run. The back half is the next step: DONE to PCLK
+   the 120 mV row. The back half is the next step: DONE to PCLK
    low takes 1.0 ns, PCLK low to the replica wordline low 1.2 ns, and the replica wordline
    to PRE_N 2.0 ns at ss_cold.
 
