@@ -117,6 +117,39 @@ DONE too late for the cycle
    reset path already adds six stages, so DONE now comes two stages after the detector, as
    SAE does.
 
+Timing rebuild, first attempt (not adopted)
+   A rebuild of the control and timer after design review DR14 to DR27 was made on commits
+   e801071 to 4306fd5, which the history keeps through the merge f736429 without their
+   changes. PCLK, RDEN and WREN became set-reset latches of one size reset from DONE_N, the
+   replica wordline rose through a copy of the RDEN line's load, DONE came from SAE in a
+   read and from a loaded copy of the SAE buffer otherwise, and the precharge and the
+   input latches waited for the wordlines and WE to fall. The column bench (``signoff
+   sim``, default code, drawn column) at commit 55620a4 gave at ss_cold 0 errors, 5.10 ns
+   and 63.1 mV, the replica wordline 0.99 ns ahead of the real one and the latches
+   reopened 7.91 ns after the edge. At sf_cold it gave 3.03 ns and 103.1 mV, at fs_hot
+   2.33 ns and 172.9 mV, and on earlier commits of the attempt 2.88 ns and 179.7 mV at tt
+   (9f19826) and 1.70 ns at ff_hot (77d0228). The control bench at ss_cold missed the
+   power-up row (758 mV, against 0.049 mV for the present control) and lost one read of
+   eight at code 7. Since it breaks a row that the present control meets, and the split
+   at ss_cold falls below 120 mV, we keep the present control. The causes found on the way
+   were these:
+
+   - The bitlines stayed low after every write at ss_cold, with PRE_N back 9.7 ns after
+     the edge. A NOR3 of stacked PMOS took 1.5 to 1.9 ns to follow the replica wordline
+     down, a minimum NAND2 held the DONE copy on, and two gates drove DONE_N into nine
+     loads. The lows then met in NAND3 gates of inverted signals, with more drivers on
+     DONE_N, PRE_N and the latch resets.
+   - The DONE copy fired in four reads at code 0, because its enable waited on SARST, which
+     was released 2.2 ns after RDEN. The copy was then enabled by PCLK and the inverse of
+     RDEN, and SARST buffered at about a fan-out of four a stage.
+   - The back half stays too slow at ss_cold. DONE to PCLK low takes 1.0 ns, PCLK low to
+     the replica wordline low 1.2 ns and the replica wordline to PRE_N 2.0 ns, so the input
+     latches reopen late, the next row select settles after the edge, and the real
+     wordline starts up to 0.99 ns after the replica. This is the next step.
+
+   The control bench of the attempt held ten copies with their decoders and line loads,
+   about 8 CPU minutes a corner, too heavy for the CI.
+
 Simulation
 ----------
 
