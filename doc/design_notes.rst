@@ -201,6 +201,15 @@ CPU time of the whole CI (design review DR12)
    sharing the cores. That CI is three times the 200 CPU minutes allowed and would need
    about five hours on two cores.
 
+   ``.ci/run`` on a clean clone of commit f10d663 (the drawn column as the leaf of the macro,
+   trapezoidal integration at 1e-4), with an empty HOME, on 2026-12-24, took 42 min 25 s of
+   wall time and 323.2 min of user time (19,394 s, and 117 s of system time) on the
+   machine's 8 cores, with nothing else running, and ended in SIGNOFF OPEN with exit 0 and
+   201 tests passed. The six macro runs took about 35 to 41 minutes of wall time each, side
+   by side, and the spec check 2,442 s in all. The CI is still about 1.6 times the 200 CPU
+   minutes allowed and would need about 160 minutes on two cores. Most of the saving against
+   the run of 2e2b844 comes from the idle machine, since no study ran beside it.
+
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
    schematic of commit 2ac2410) at tt under five settings, and at ss_cold under two more

@@ -37,42 +37,59 @@ pins.
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads (nothing is drawn
-yet), from the CI run (`make check`, which runs `signoff run`) of commit bd07e9f on a clean
-clone on 2026-12-24, which ended in SIGNOFF OPEN. The run of commit 2e2b844 gave the same figures except the offset row. The macro rows come from
-the whole macro at the default trim code, the column rows from the column bench (critical
-column 15 with the load of the other 15) at VDDL 0.72 V.
+The figures come from two CI runs (`.ci/run` on a clean clone, which runs `make check` and
+`signoff run`), both on 2026-12-24 and both ending in SIGNOFF OPEN. The schematic column
+is from the run of commit bd07e9f, in which the column was the schematic with estimated
+wire loads and the benches ran with gear integration at reltol 1e-4. The extracted column
+is from the run of commit f10d663, in which the macro, column and standby benches simulate
+the drawn, extracted column (16 cells and the footer) with the periphery still schematic,
+and every bench runs with trapezoidal integration at reltol 1e-4. On the column bench the
+two settings differ by at most 0.3% in clock to Q and 5 mV in split at tt and ss_cold (design
+notes, integration settings), so the larger changes below are the layout's. Benches that
+hold no column (hold, offset, control, level converter) are schematic in both runs. The
+macro rows come from the whole macro at the default trim code, the column rows from the
+column bench (critical column 15 with the load of the other 15) at VDDL 0.72 V.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| bit errors at tt, 100 MHz (function_typical) | 0 | 0 | macro bench, tt |
-| bit errors at every corner (function_corners) | 0 | 0 at all five corners | macro bench, every corner |
-| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.44 ns (1.26 ns ff_hot to 6.97 ns ss_cold) | macro bench, tt (every corner) |
-| bit errors at tt, VDDL 0.65 V (function_0v65, stretch) | 0 | 0, clock to Q 5.71 ns | macro bench, tt at 0.65 V |
-| power at tt, alternating read and write | 300 uW | 206.9 uW | macro bench, tt |
-| clock to Q at 0.72 V, default code | 5 ns (reported) | 6.84 ns at ss_cold, over the limit (a reported row, not a gate); 2.05 to 4.26 ns elsewhere | column bench, every corner |
-| bitline split at 0.72 V, default code | 120 mV (reported) | 201 mV (sf_cold) to 302 mV (fs_hot) | column bench, every corner |
-| hold margin at 0.72 V, mean and sigma of 200 samples | mean - 6 sigma >= 40 mV | lowest mean 270.0 mV (ff_hot), largest sigma 8.39 mV (fs_hot): 219.7 mV | hold bench, every corner |
-| sense amplifier offset sigma, 200 samples | 10 mV | 5.13 to 5.40 mV (CI run of 2e2b844, 7-step search) | sa_offset bench, every corner |
-| array standby current at ff_hot | 1 uA | 0.921 uA | standby bench, ff_hot |
-| precharge one period after power-up, either pulse latch state | 50 mV | 0.049 mV | ctrl bench, every corner |
-| level converter hold, sf, 85 C, VDD 1.32 V | 50 mV, 0 flips | 0.0024 mV, 0 flips | lc_hold bench |
-| read back at 0.72 V, default code | 0 | 0 at every corner | column bench, every corner |
+| Figure | Limit | Schematic column | Extracted column | Change | Run |
+|---|---|---|---|---|---|
+| bit errors at tt, 100 MHz (function_typical) | 0 | 0 | 0 | none | macro bench, tt |
+| bit errors at every corner (function_corners) | 0 | 0 at all five corners | 0 at all five corners | none | macro bench, every corner |
+| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.44 ns (1.26 ns ff_hot to 6.97 ns ss_cold) | 2.442 ns (1.269 ns ff_hot to 6.981 ns ss_cold) | under 1% | macro bench, tt (every corner) |
+| bit errors at tt, VDDL 0.65 V (function_0v65, stretch) | 0 | 0, clock to Q 5.71 ns | 0, clock to Q 5.715 ns | none | macro bench, tt at 0.65 V |
+| power at tt, alternating read and write | 300 uW | 206.9 uW | 214.1 uW | +7.2 uW | macro bench, tt |
+| clock to Q at 0.72 V, default code (stretch) | 5 ns | 6.840 ns at ss_cold, over the limit; 2.045 to 4.262 ns elsewhere | 6.843 ns at ss_cold, over the limit; 2.053 to 4.264 ns elsewhere | under 0.4% | column bench, every corner |
+| bitline split at 0.72 V, default code (stretch) | 120 mV | 201.0 mV (sf_cold) to 302.0 mV (fs_hot) | 166.1 mV (sf_cold) to 240.1 mV (fs_hot) | -35 to -62 mV | column bench, every corner |
+| read back at 0.72 V, default code | 0 | 0 at every corner | 0 at every corner | none | column bench, every corner |
+| array and periphery standby current at ff_hot | 1 uA | 0.921 uA | 0.920 uA | -0.001 uA | standby bench, ff_hot |
+| hold margin at 0.72 V, mean and sigma of 200 samples | mean - 6 sigma >= 40 mV | lowest mean 270.0 mV (ff_hot), largest sigma 8.39 mV (fs_hot): 219.7 mV | schematic only: 219.7 mV | none | hold bench, every corner |
+| sense amplifier offset sigma, 200 samples | 10 mV | 5.13 to 5.40 mV (run of 2e2b844, 7-step search) | schematic only: 5.15 to 5.42 mV | within 0.03 mV | sa_offset bench, every corner |
+| precharge one period after power-up, either pulse latch state | 50 mV | 0.049 mV | schematic only: 0.049 mV | none | ctrl bench, every corner |
+| level converter hold, sf, 85 C, VDD 1.32 V | 50 mV, 0 flips | 0.0024 mV, 0 flips | schematic only: 0.0080 mV, 0 flips | +0.0056 mV, integration only | lc_hold bench |
+
+The split falls with the layout because the drawn bitline carries 22.45 fF of wire where the
+schematic had 10.3 fF, while the replica bitline in the timer still carries the estimate.
+Clock to Q at ss_cold stays over 5 ns. Both wait for the timing rebuild listed in
+`signoff/pending`.
 
 The array (256 cells and 16 footers) is drawn by `layout/sram_array.tcl` and signed off in
 its own configuration, `signoff/sram_array.toml`. Its rows come from the extracted array in
-the run of `.ci/run` on a clean clone of commit 2e2b844 on 2026-12-24:
+the CI run of commit f10d663:
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | DRC errors, kit deck | 0 | 0 | sram_array, drc |
-| LVS | match | matched, 2,576 devices | sram_array, lvs |
+| LVS | match | matched | sram_array, lvs |
 | array standby current at ff_hot, extracted | 1 uA | 0.462 uA | array_standby bench, ff_hot |
 | LU.b, largest distance to a substrate tie (own script) | 20 um | 2.29 um, 0 violations | `make layout-rules` |
-| area | reported | 44.44 x 64.83 um (2881 um2), cell 2.74 x 3.965 um | sram_array, lvs |
+| area | reported | 52.73 x 64.83 um (3418.5 um2), cell pitch 3.25 x 3.965 um | sram_array, lvs |
 
-The macro and column benches still simulate the schematic column with estimated wire
-loads. The picked-code rows, the model, the march engine and the flow are not built yet.
+A VSS line on Metal2 along each side of the cell, shared with the next column, shields the
+bitlines of neighbouring columns. The picked-code rows, the model, the march engine and the
+flow are not built yet.
+
+The CI run of commit f10d663 took 42 min 25 s of wall time and 323 min of user time
+(19,394 s) on a machine with 8 cores (`nproc`), over the 200 CPU minutes allowed, so on two
+cores it would take about 160 minutes. This is listed as `ci_cpu_time` in `signoff/pending`.
 
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
