@@ -329,8 +329,9 @@ Crossings of the five corners, run by ``make crossings`` and never by CI
    1.08 V, best-case passives), and passives against transistors, ``slow_bcs`` (ss_cold with
    best-case resistors and capacitors) and ``fast_wcs`` (ff_hot with worst-case ones). The
    run below was ``make crossings CROSSING_JOBS=2`` on commit dd8bdb9, whose only
-   uncommitted change was to these notes. It took 24.3 minutes of wall time and 49 CPU
-   minutes, with the drawn, extracted column in the column and standby benches.
+   uncommitted change was to these notes, with gear integration at 1e-4 (before the change
+   to trapezoidal integration). It took 24.3 minutes of wall time and 49 CPU minutes, with
+   the drawn, extracted column in the column and standby benches.
 
    .. list-table::
       :header-rows: 1
@@ -401,7 +402,9 @@ Crossings of the five corners, run by ``make crossings`` and never by CI
    ``clk_to_q_4v2_ss_cold`` until the timing rebuild. The script first printed no figure for
    the sampled offset row, because it read the crossing from a field that ends in a comma
    ("slow_cold, sigma of 5 samples"). The figures above are from the run's own
-   ``values.csv``, and the script now splits that field on commas too.
+   ``values.csv``, and the script now splits that field on commas too. The script also took
+   the commit for its record after the run rather than before it, so the record counted
+   these notes among the uncommitted changes. It now reads the commit first.
 
 Measurements
 ------------

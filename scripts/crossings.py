@@ -96,11 +96,12 @@ def main(argv=None):
                    "-j", str(args.jobs), "--out", str(folder.relative_to(ROOT))]
         log = args.out / f"{name}.log"
         if not args.table_only:
+            tree = commit()
             start = time.time()
             with open(log, "w") as handle:
                 finished = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
             minutes = (time.time() - start) / 60
-            (args.out / f"{name}.run").write_text(f"{' '.join(command)}\n{commit()}\n{minutes:.1f}\n{finished.returncode}\n")
+            (args.out / f"{name}.run").write_text(f"{' '.join(command)}\n{tree}\n{minutes:.1f}\n{finished.returncode}\n")
         record = (args.out / f"{name}.run").read_text().splitlines() if (args.out / f"{name}.run").exists() else []
         values = read_values(folder / "spec" / "values.csv")
 

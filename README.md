@@ -44,8 +44,8 @@ wire loads and the benches ran with gear integration at reltol 1e-4. The extract
 is from the run of commit f10d663, in which the macro, column and standby benches simulate
 the drawn, extracted column (16 cells and the footer) with the periphery still schematic,
 and every bench runs with trapezoidal integration at reltol 1e-4. On the column bench the
-two settings differ by at most 0.3% in clock to Q and 5 mV in split at tt and ss_cold (design
-notes, integration settings), so the larger changes below are the layout's. Benches that
+two settings differ by 0.2% or less in clock to Q and 2.8 mV or less in split at tt and
+ss_cold (design notes, integration settings), so the larger changes below are the layout's. Benches that
 hold no column (hold, offset, control, level converter) are schematic in both runs. The
 macro rows come from the whole macro at the default trim code, the column rows from the
 column bench (critical column 15 with the load of the other 15) at VDDL 0.72 V.
