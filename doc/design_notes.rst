@@ -295,8 +295,8 @@ Bitlines of neighbouring columns side by side
    BL15 down through that coupling, by roughly a third of the neighbour's swing, which can
    cancel much of a 120 mV split. We now run a VSS line on Metal2 along each side of the
    cell, shared with the next column, which widens the cell from 2.74 to 3.25 um and the
-   array from 2881 to 3418.5 um2. In the extracted array of ``signoff run
-   signoff/sram_array.toml`` on commit dd8bdb9, BL15 carries 22.45 fF, 10.54 fF of it to VSS,
+   array from 2881 to 3418.5 um2. In the extracted array of the CI run of commit f10d663
+   (``build/signoff/sram_array`` of the clean clone), BL15 carries 22.45 fF, 10.54 fF of it to VSS,
    8.24 fF to VDDL and 0.41 fF to BLB14.
 
 Split lost to the extracted bitline
