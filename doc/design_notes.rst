@@ -268,6 +268,130 @@ Integration settings against a tight reference (design review DR19)
    ss_cold it read back with 0 errors (6.981 ns, 181.9 uW) in 33.7 CPU minutes, and at ff_hot
    with 0 errors (1.269 ns, 275.8 uW) in 37.4 CPU minutes.
 
+Step control against the tight reference
+   Starting from trapezoidal integration at 1e-4, we looked for settings with fewer time
+   points or Newton iterations, judged by the column bench against the reference and bounds
+   of the note above. Each run was ``signoff sim ... trim --corner tt`` (or ``ss_cold``) on a
+   copy of the configuration of commit 2ac2410 in ``build/study/``, on 2026-12-24, with only
+   ``[spice] options`` changed. For the largest step the deck was copied too, with only the
+   last field of ``.tran`` (200 ps) changed. Copies of the deck that also print ngspice's
+   counts after the run gave the same figures as the deck itself. Runs that started before
+   22:40 UTC shared the 8 cores with two to four other ngspice runs, and later ones with up to
+   eight. The CPU times (user seconds) therefore vary by about 15% for the same work, and the
+   accepted time points are the steadier measure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from trapezoidal, 1e-4
+        - tt: errors, clock to Q, split, CPU, time points
+        - ss_cold: errors, clock to Q, split, CPU, time points
+        - Within bounds
+      * - none (the project's until this note)
+        - 0, 3.5511 ns (+0.2%), 246.01 mV (+0.5 mV), 522 s, 12,836
+        - 0, 6.8316 ns (+0.2%), 214.73 mV (-2.2 mV), 542 s, 11,883
+        - both
+      * - trtol=10
+        - 0, 3.5579 ns (+0.4%), 246.97 mV (+1.4 mV), 594 s, 11,396
+        - 0, 6.8487 ns (+0.5%), 214.44 mV (-2.5 mV), 489 s, 10,332
+        - both
+      * - trtol=14
+        - not run
+        - 0, 6.8492 ns (+0.5%), 212.06 mV (-4.9 mV), 459 s, 9,039
+        - no
+      * - trtol=20
+        - 0, 3.5807 ns (+1.1%), 247.19 mV (+1.6 mV), about 430 s of wall time, 9,036
+        - 0, 6.8564 ns (+0.6%), 213.46 mV (-3.5 mV), 384 s, 7,772
+        - no
+      * - largest step 1 ns
+        - not run
+        - 0, 6.8281 ns (+0.2%), 214.73 mV (-2.2 mV), 545 s, 11,793
+        - ss_cold
+      * - trtol=10, largest step 1 ns
+        - not run
+        - 0, 6.8442 ns (+0.4%), 212.73 mV (-4.2 mV), 520 s, 10,152
+        - no
+      * - chgtol=1e-13
+        - not run
+        - 0, 6.9240 ns (+1.6%), 214.92 mV (-2.0 mV), 290 s, 6,561
+        - no
+      * - abstol=1e-10 vntol=1e-5
+        - not run
+        - 0, 6.8311 ns (+0.2%), 215.14 mV (-1.8 mV), 500 s, 11,941
+        - ss_cold
+      * - abstol=1e-9 vntol=1e-4
+        - not run
+        - aborted at 366 ns with a time step too small, 222 s
+        - no
+      * - reltol=3e-5 trtol=23
+        - not run
+        - 0, 6.8305 ns (+0.2%), 215.16 mV (-1.8 mV), 588 s, 12,007
+        - ss_cold
+      * - reltol=2e-4 trtol=3.5
+        - not run
+        - 0, 6.8306 ns (+0.2%), 215.07 mV (-1.8 mV), 550 s, 11,911
+        - ss_cold
+      * - itl4=30
+        - not run
+        - the same figures and time points as none, 557 s
+        - ss_cold
+      * - xmu=0.4
+        - not run
+        - 0, 6.8213 ns (+0.1%), 214.13 mV (-2.8 mV), 492 s, 11,612
+        - ss_cold
+
+   At every setting that ran through, ngspice took 5.2 to 5.9 Newton iterations per accepted
+   time point. At the default it rejected a quarter of its steps (4,254 of 16,137 at
+   ss_cold), none of them for Newton failing to converge, since itl4=30 changed nothing.
+   Tolerances that act on Newton alone (abstol and vntol, or reltol with trtol scaled to keep
+   the truncation error limit) left the time points within 1%. A third of the accepted points
+   lie within 100 ps after a corner of the pattern's sources (3,932 of 11,883 at ss_cold),
+   where ngspice restarts at first order with a tenth of the 100 ps edge. The 200 ps limit
+   held about 11% of the steps at tt, and a 1 ns limit removed under 1% of them at ss_cold.
+
+   The truncation error limit is what sets the time points, and the split at ss_cold is what
+   bounds it. Note that the split does not move steadily with the limit. It was 2.5 mV under
+   the reference at trtol=10, 4.9 mV at 14 and 3.5 mV at 20, and a 1 ns largest step took
+   1.7 mV more at trtol=10 while it took nothing at the default. The charge tolerance enters
+   the same limit as trtol, and at 1e-13 it moved clock to Q by 1.6%.
+
+   Only trtol=10 cuts the time points and stays within bounds at both corners, with 11% fewer
+   points at tt and 13% fewer at ss_cold. We ran the whole macro with it at ss_cold on the
+   design of commit c669c20 (``signoff sim`` on a copy of ``signoff/sram16x16.toml``, the run
+   at VDDL 0.65 V stopped), side by side with the same run at the project's setting and the
+   run at tt below, with up to six other ngspice runs sharing the cores.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Errors
+        - Clock to Q
+        - Power
+        - ngspice CPU
+      * - trapezoidal, 1e-4
+        - 0
+        - 6.9813 ns
+        - 181.9 uW
+        - 31.8 min
+      * - trapezoidal, 1e-4, trtol=10
+        - 0
+        - 6.9815 ns
+        - 182.0 uW
+        - 30.2 min
+
+   At tt the macro with trtol=10 read back with 0 errors (2.4432 ns, 214.5 uW) in 31.3 CPU
+   minutes, beside the two runs above and later up to twelve other ngspice runs. No run at
+   the project's setting was made beside it, and a macro run took about 37 CPU minutes in
+   the CI of f10d663.
+
+   The saving on the macro is about 5%, within the spread of CPU time between runs, against
+   the half that the CI needs. No setting tried comes near it while keeping the bounds, so
+   the CPU time of the CI has to come from the benches or the pattern rather than from
+   integration settings. Every bench of sram16x16 and its crossings now run with trtol=10,
+   since it is within bounds at both corners. The hold, offset, standby, control and
+   converter benches were not rerun with it, nor was the column bench on the drawn column.
+
 CPU time of the offset bench
    The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it
    cost about 14 CPU minutes at tt (``signoff sim ... sa_offset --corner tt``), about 70 over
