@@ -150,6 +150,137 @@ Timing rebuild, first attempt (not adopted)
    The control bench of the attempt held ten copies with their decoders and line loads,
    about 8 CPU minutes a corner, too heavy for the CI.
 
+Timing rebuild, second attempt (not adopted)
+   The second rebuild, commit aac778b, which the history keeps through the merge b59d92b
+   without its changes, starts from the first attempt's control and timer. Each step below was
+   tried on short runs of the column bench at ss_cold (the first 23 cycles of the pattern,
+   ``signoff sim ... trim --corner ss_cold`` on copies of the working tree, 2026-12-24, with
+   up to eight other runs sharing the cores), and read from the waveforms of PCLK, RDEN,
+   the wordlines, SAE, DONE_N, PRE_N and EN. Times are after the CLK edge.
+
+   - The back half set the front half's timing. The latches reopened 7.5 to 8.0 ns after
+     the edge through five stages from RDEN low, the next row select and read select
+     settled at the edge, RDEN rose 0.4 ns after PCLK in a read after a write, and the real
+     wordline came 0.55 to 0.9 ns after the replica (split 74 to 96 mV). The latch enable
+     became a NAND of NOR(RDEN, WREN) and NOR(WE, CLK) with one inverter, three stages, and
+     the precharge enable a NAND3 of the set pulse, PCLK low and NOR(RWLR, WE), two stages
+     from the replica wordline. The latches then reopened at 6.9 ns in reads and 7.2 ns in
+     writes, RDEN rose with PCLK, and the split came back to 120 to 138 mV.
+   - Loading PCLK costs every access. An inverter of 16 units for PCLK low and a third reset
+     gate on each enable latch set PCLK 0.06 ns later and moved SAE and the back half later
+     with it, so they were taken out.
+   - Eight output gates and three set gates on each enable latch set PCLK 0.70 ns after the
+     edge, against 0.84 ns with four and one. A larger detector and SAE buffer loaded the
+     replica bitline and fired SAE 0.1 ns later, and a wordline driver with a 4.8 um pull-down
+     loaded its own gate and raised the wordline 0.15 ns later. Neither was kept.
+   - The first edge after power-up started an access. From a power-up state in the middle of
+     an access, the latches, which now wait for RDEN, WREN and WE low, opened 2.27 ns after
+     power-up, just after the control bench's first edge at 2.2 ns. That edge started an
+     access from the CEN latch's power-up state, and PRE_N was still falling one period after
+     power-up (654 mV at ss_cold, copy p101). Clearing the CEN latch on DONE fixed that, but
+     the latch then had to flip back once it reopened, which set RDEN 0.45 ns late in reads
+     after writes at the default code and lost one read of four at code 7. The control then
+     got a hold-off flag, set by DONE while PCLK is high and cleared once the latches open,
+     that keeps every select low in between. The same copy then ended at 0.0026 mV.
+   - Code 7 of a 6 to 41 stack range took 5.8 ns from the edge to SAE at ss_cold and kept DONE
+     up past the next edge. The range became 12 to 33 stacks, 12 + 3 x (7 - code), with the
+     default code unchanged at 21 stacks. Code 7 then reached SAE 4.2 ns after the edge and
+     every read of the control bench passed at both codes.
+   - In reads where every address bit changes, the minimum row-select inverter, which drives
+     both wordline drivers of its row, settled late and the replica led the real wordline by
+     0.108 ns (full column bench at ss_cold). The inverter became four units.
+   - At sf_cold the split at the default code fell to 107 mV, because the NAND detector trips
+     higher with fast PMOS. The replica bitline was given the wire of a drawn bitline,
+     22.45 fF, which raised the split of the short runs at sf_cold only to 113 mV, from 106 to
+     112 mV, while it moved SAE 0.08 ns later at ss_cold. The split at sf_cold stays under 120 mV at the
+     default code. The detector's threshold follows the PMOS, and the trim code, picked per
+     process by the procedure that is not built yet, is what is meant to cover it.
+   - A third write gate was given the name of a WE driver. ngspice kept both, since their
+     devices differ in name, so the circuit was as drawn, and the gates were named apart.
+
+   The circuit of commit aac778b was run with ``signoff sim`` on the tree of commit COMMIT, the column
+   bench (``trim``, drawn column) and the control bench (``ctrl``) at every corner, with
+   trapezoidal integration at 1e-4 and trtol=10, on 2026-12-24 beside up to eleven other runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Clock to Q
+        - Split
+        - Replica lead
+        - Precharge wait
+        - Latches open
+        - Write margin
+        - Power-up PRE_N
+      * - ss_cold
+        - 4.642 ns
+        - 129.45 mV
+        - 0.071 ns
+        - 0.743 ns
+        - 6.655 ns
+        - 2.041 ns
+        - 0.245 mV
+      * - sf_cold
+        - 2.951 ns
+        - 110.42 mV
+        - 0.028 ns
+        - 0.405 ns
+        - 4.177 ns
+        - 1.102 ns
+        - 0.210 mV
+      * - tt
+        - 2.511 ns
+        - 141.15 mV
+        - 0.033 ns
+        - 0.349 ns
+        - 3.671 ns
+        - 1.048 ns
+        - 0.100 mV
+      * - ff_hot
+        - 1.482 ns
+        - 143.44 mV
+        - 0.025 ns
+        - 0.196 ns
+        - 3.408 ns
+        - 0.602 ns
+        - 0.132 mV
+      * - fs_hot
+        - 2.265 ns
+        - 179.94 mV
+        - 0.036 ns
+        - 0.303 ns
+        - 3.586 ns
+        - 0.998 ns
+        - 0.090 mV
+
+   Every corner read back with 0 errors, and on the control bench SAE rose in every read at
+   codes 0 and 7, with DONE at least 80 ps after it (ff_hot). Clock to Q at ss_cold stays over
+   the 4.2 ns target. In a short run at ss_cold the path took 0.72 ns from CLK to PCLK,
+   1.00 ns from PCLK to the read wordline, 2.05 ns from the wordline to SAE for 145 mV of
+   split, and 0.94 ns from SAE to Q. Each logic stage takes 0.4 to 0.55 ns there, and the
+   worst cell's bitline needs about 1.9 ns after its wordline for 120 mV, so a further cut
+   needs fewer stages in front of the wordline or a faster read stack, which the standby
+   row holds back. The control bench grew from two copies of the control to ten with their
+   timers, and it took 260 to 300 CPU seconds a corner.
+
+   The whole macro of the rebuild (``signoff sim ... macro`` at ss_cold and ff_hot on the
+   tree just before aac778b, with the replica bitline at 12.7 fF and trtol at its default,
+   2026-12-24, beside up to eleven other runs) read back with 0 errors at both corners, with
+   clock to Q 4.666 ns at ss_cold and 0.943 ns at ff_hot. Its power was 290.28 uW at ss_cold
+   and 456.09 uW at ff_hot, against 181.9 and 275.8 uW for the present control. On the
+   column bench at tt and VDDL 0.72 V, the VDDL current over 200 to 400 ns was 232 uA
+   against 103 uA for the present control, and with the blocks on separate supplies the
+   control drew 148 uA and the timer 72 uA over 100 to 300 ns, nearly all of it in the
+   first 1.5 ns after the edge and around DONE, and nothing between accesses. Scaled to tt
+   at 0.8 V, the rise of about 60% puts the macro near 330 to 350 uW, over the 300 uW power
+   row, which the present control meets at 214.1 uW. Four output gates and one set gate on
+   each enable latch, in place of eight and three, took only 19 uA of it. We keep the
+   present control. The next attempt has to reach these timing figures with a fraction of
+   the switched capacitance: smaller enable latches with a buffer on each line, a scaled
+   copy of the SAE buffer and its load, and fewer and smaller gates on the slowly moving
+   lines, each weighed on the column bench's VDDL current as well as its timing.
+
 Simulation
 ----------
 

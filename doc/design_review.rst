@@ -99,29 +99,29 @@ built yet is named by its row in ``signoff/pending``.
      - TRIM code 7 at ss_cold: DONE comes from the replica detector ahead of SAE, ends RDEN
        before SAE rises, and every read fails.
      - serious
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). DONE is to come from SAE in a read, and from a loaded copy of the SAE
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). DONE is to come from SAE in a read, and from a loaded copy of the SAE
        buffer in a write or a deselected cycle.
      - ``timing_order_rebuild`` and ``row_sae_every_code`` in ``signoff/pending``
    * - DR15
      - Clock to Q 6.84 ns at ss_cold, set by slow buffers and a late detector, not by the
        bitline.
      - serious
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). Size the path by logical effort to 4.2 ns at ss_cold on the schematic.
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). Size the path by logical effort to 4.2 ns at ss_cold on the schematic.
      - ``clk_to_q_4v2_ss_cold`` in ``signoff/pending``; ``clk_to_q_default`` (reported)
    * - DR16
      - The replica wordline follows PCLK, 0.6 ns of discharge ahead of the real one at ss_cold.
      - serious
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). The replica wordline rises through a copy of the enable path.
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). The replica wordline rises through a copy of the enable path.
      - ``row_replica_wordline`` in ``signoff/pending``
    * - DR17
      - Precharge turns on while the written row's wordline and WE are still up at ss_cold.
      - serious
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). The precharge enable waits for WWL, RWL and WE low.
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). The precharge enable waits for WWL, RWL and WE low.
      - ``row_precharge_after_wordline`` in ``signoff/pending``
    * - DR18
      - The input latches reopen 8.4 ns after the edge at ss_cold, 1.6 ns before the next one.
      - serious
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). DR15 and DR16 shorten the access.
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). DR15 and DR16 shorten the access.
      - ``row_latch_reopen`` in ``signoff/pending``
    * - DR19
      - CI needs 330 to 410 CPU minutes, over 120 minutes of wall time on two cores, and no
@@ -150,13 +150,13 @@ built yet is named by its row in ``signoff/pending``.
    * - DR22
      - DONE taken only from SAE hangs every write and a deselected power-up.
      - serious
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). As part of DR14, DONE from the replica through a copy of the SAE buffer
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). As part of DR14, DONE from the replica through a copy of the SAE buffer
        outside reads, and a power-up row from all CEN and WEN latch states.
      - ``timing_order_rebuild`` and ``ctrl_powerup_cen_wen_states`` in ``signoff/pending``
    * - DR23
      - With DONE after SAE the back half of the cycle passes the next edge at ss_cold.
      - serious
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). DONE resets RDEN and WREN directly, and the latches reopen on RDEN,
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). DONE resets RDEN and WREN directly, and the latches reopen on RDEN,
        WREN and WE low.
      - ``row_latch_reopen`` in ``signoff/pending``
    * - DR24
@@ -178,7 +178,7 @@ built yet is named by its row in ``signoff/pending``.
    * - DR27
      - A replica path of row gate and driver alone leads the real wordline by the RDEN line.
      - minor
-     - Not built yet: a first rebuild of the control and timer tried it and is not adopted (design notes, timing rebuild, first attempt). The replica path includes a copy of the RDEN gate and buffer.
+     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). The replica path includes a copy of the RDEN gate and buffer.
      - ``row_replica_wordline`` in ``signoff/pending``
    * - C1
      - The input latches reopen at the falling CLK edge while a long access at ss_cold with a
