@@ -272,8 +272,9 @@ Timing rebuild, second attempt (not adopted)
    column bench at tt and VDDL 0.72 V, the VDDL current over 200 to 400 ns was 232 uA
    against 103 uA for the present control, and with the blocks on separate supplies the
    control drew 148 uA and the timer 72 uA over 100 to 300 ns, nearly all of it in the
-   first 1.5 ns after the edge and around DONE, and nothing between accesses. Scaled to tt
-   at 0.8 V, the rise of about 60% puts the macro near 330 to 350 uW, over the 300 uW power
+   first 1.5 ns after the edge and around DONE, and nothing between accesses. The macro at
+   tt on the tree of aac778b (trtol=10, the same day, beside the CI of commit 0faf113) read
+   back with 0 errors and clock to Q 1.771 ns, and took 352.12 uW, over the 300 uW power
    row, which the present control meets at 214.1 uW. Four output gates and one set gate on
    each enable latch, in place of eight and three, took only 19 uA of it. We keep the
    present control. The next attempt has to reach these timing figures with a fraction of
@@ -340,6 +341,15 @@ CPU time of the whole CI (design review DR12)
    by side, and the spec check 2,442 s in all. The CI is still about 1.6 times the 200 CPU
    minutes allowed and would need about 160 minutes on two cores. Most of the saving against
    the run of 2e2b844 comes from the idle machine, since no study ran beside it.
+
+   ``.ci/run`` on a clean clone of commit 0faf113 (the present control, every bench with
+   trapezoidal integration at 1e-4 and trtol=10), with an empty HOME, on 2026-12-24, took
+   41 min 12 s of wall time and 289.9 min of user time (17,396 s, and 115 s of system time)
+   on the machine's 8 cores (``nproc`` 8), and ended in SIGNOFF OPEN with exit 0 and 201
+   tests passed. A study run of the whole macro shared the cores for its first 30 minutes.
+   The six macro runs took 2,010 to 2,345 s of wall time each, side by side, and the column
+   bench 516 to 642 s a corner. The CI is still about 1.45 times the 200 CPU minutes allowed
+   and would need about 145 minutes on two cores.
 
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
@@ -520,8 +530,11 @@ Step control against the tight reference
    the half that the CI needs. No setting tried comes near it while keeping the bounds, so
    the CPU time of the CI has to come from the benches or the pattern rather than from
    integration settings. Every bench of sram16x16 and its crossings now run with trtol=10,
-   since it is within bounds at both corners. The hold, offset, standby, control and
-   converter benches were not rerun with it, nor was the column bench on the drawn column.
+   since it is within bounds at both corners. In the CI of commit 0faf113, the first with it,
+   the column bench with the drawn column gave clock to Q 6.8523 ns and a split of
+   174.09 mV at ss_cold and 3.5645 ns and 200.20 mV at tt, against 6.8434 ns, 175.22 mV,
+   3.5609 ns and 199.83 mV in the CI of f10d663, and the macro 214.5 uW at tt against
+   214.1 uW. The crossings were not rerun with it.
 
 CPU time of the offset bench
    The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it

@@ -68,7 +68,7 @@ column bench (critical column 15 with the load of the other 15) at VDDL 0.72 V.
 
 The split falls with the layout because the drawn bitline carries 22.45 fF of wire where the
 schematic had 10.3 fF, while the replica bitline in the timer still carries the estimate.
-Clock to Q at ss_cold stays over 5 ns. Both wait for the timing rebuild listed in
+Clock to Q at ss_cold stays over 5 ns. Both wait for a timing rebuild, listed in
 `signoff/pending`.
 
 The array (256 cells and 16 footers) is drawn by `layout/sram_array.tcl` and signed off in
@@ -87,9 +87,16 @@ A VSS line on Metal2 along each side of the cell, shared with the next column, s
 bitlines of neighbouring columns. The picked-code rows, the model, the march engine and the
 flow are not built yet.
 
-The CI run of commit f10d663 took 42 min 25 s of wall time and 323 min of user time
-(19,394 s) on a machine with 8 cores (`nproc`), over the 200 CPU minutes allowed, so on two
-cores it would take about 160 minutes. This is listed as `ci_cpu_time` in `signoff/pending`.
+The CI run of commit 0faf113, in which every bench also runs with trtol=10 (design notes,
+step control), took 41 min 12 s of wall time and 290 min of user time (17,396 s) on a
+machine with 8 cores (`nproc`), over the 200 CPU minutes allowed, so on two cores it would
+take about 145 minutes. This is listed as `ci_cpu_time` in `signoff/pending`. Its figures
+lie within 0.2% in clock to Q and 1.2 mV in split of the extracted column's figures above.
+
+Two rebuilds of the control and timer for the timing orders and the slow corner are kept
+in the history without being adopted (design notes, timing rebuild). The second met every
+timing-order row and brought clock to Q at ss_cold to 4.642 ns on the column bench, but
+raised the macro's power at tt to 352 uW, over the power limit.
 
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
