@@ -153,7 +153,7 @@ Timing rebuild, first attempt (not adopted)
 Timing rebuild, second attempt (not adopted)
    The second rebuild, commit aac778b, which the history keeps through the merge b59d92b
    without its changes, starts from the first attempt's control and timer. Each step below was
-   tried on short runs of the column bench at ss_cold (the first 23 cycles of the pattern,
+   tried on short runs of the column bench at ss_cold (the first 21 cycles of the pattern,
    ``signoff sim ... trim --corner ss_cold`` on copies of the working tree, 2026-12-24, with
    up to eight other runs sharing the cores), and read from the waveforms of PCLK, RDEN,
    the wordlines, SAE, DONE_N, PRE_N and EN. Times are after the CLK edge.
@@ -192,14 +192,14 @@ Timing rebuild, second attempt (not adopted)
    - At sf_cold the split at the default code fell to 107 mV, because the NAND detector trips
      higher with fast PMOS. The replica bitline was given the wire of a drawn bitline,
      22.45 fF, which raised the split of the short runs at sf_cold only to 113 mV, from 106 to
-     112 mV, while it moved SAE 0.08 ns later at ss_cold. The split at sf_cold stays under 120 mV at the
-     default code. The detector's threshold follows the PMOS, and the trim code, picked per
-     process by the procedure that is not built yet, is what is meant to cover it.
+     112 mV, while it moved SAE 0.08 ns later at ss_cold. The split at sf_cold stays under
+     120 mV at the default code. The detector's threshold follows the PMOS, and the trim
+     code, picked per process by the procedure that is not built yet, is meant to cover it.
    - A third write gate was given the name of a WE driver. ngspice kept both, since their
      devices differ in name, so the circuit was as drawn, and the gates were named apart.
 
-   The circuit of commit aac778b was run with ``signoff sim`` on the tree of commit COMMIT, the column
-   bench (``trim``, drawn column) and the control bench (``ctrl``) at every corner, with
+   The circuit of commit aac778b was run with ``signoff sim`` on its tree, the column bench
+   (``trim``, drawn column) and the control bench (``ctrl``) at every corner, with
    trapezoidal integration at 1e-4 and trtol=10, on 2026-12-24 beside up to eleven other runs.
 
    .. list-table::
@@ -268,10 +268,12 @@ Timing rebuild, second attempt (not adopted)
    tree just before aac778b, with the replica bitline at 12.7 fF and trtol at its default,
    2026-12-24, beside up to eleven other runs) read back with 0 errors at both corners, with
    clock to Q 4.666 ns at ss_cold and 0.943 ns at ff_hot. Its power was 290.28 uW at ss_cold
-   and 456.09 uW at ff_hot, against 181.9 and 275.8 uW for the present control. On the
-   column bench at tt and VDDL 0.72 V, the VDDL current over 200 to 400 ns was 232 uA
-   against 103 uA for the present control, and with the blocks on separate supplies the
-   control drew 148 uA and the timer 72 uA over 100 to 300 ns, nearly all of it in the
+   and 456.09 uW at ff_hot, against 181.9 and 275.8 uW for the present control (the
+   trapezoidal runs on commit 91dcd32 in the note on integration settings). Short runs of
+   the column bench at tt and VDDL 0.72 V (``signoff sim`` with a 400 ns stop, on copies of
+   the trees of aac778b and c669c20) drew 232 uA from VDDL over 200 to 400 ns against
+   103 uA for the present control. With the blocks on separate supplies (a 300 ns run on a
+   copy of aac778b's tree) the control drew 148 uA and the timer 72 uA over 100 to 300 ns, nearly all of it in the
    first 1.5 ns after the edge and around DONE, and nothing between accesses. The macro at
    tt on the tree of aac778b (trtol=10, the same day, beside the CI of commit 0faf113) read
    back with 0 errors and clock to Q 1.771 ns, and took 352.12 uW, over the 300 uW power
