@@ -1,4 +1,6 @@
-sram_ctrl power-up from both states of the pulse generator
+sram_ctrl power-up from every latch state, and reads at trim codes 0 and 7
+.include ../spice/sram_decload.spice
+.include ../spice/sram_colload.spice
 .include ../spice/sram_timer.spice
 .include ../spice/sram_ctrl.spice
 
@@ -6,40 +8,189 @@ vvddl vddl 0 {vdd}
 vvdd vddh 0 {vddh}
 
 * STIMULUS
-* CLK runs at 100 MHz with a 3 ns high phase, and CEN stays high, so no access may start.
+* CLK runs at 100 MHz with edges at 2, 12, 22 and 32 ns. The power-up copies see CEN high,
+* so no access may start, and the read copies see CEN low and WEN high.
 vclk clk_s 0 pulse(0 {vddh} 2n 100p 100p 2.9n 10n)
-vcen cen_s 0 {vddh}
+vhigh high_s 0 {vddh}
 xbclk clk clk_s vddh 0 sg13g2_buf_2
-xbcen cen cen_s vddh 0 sg13g2_buf_2
+xbhigh high high_s vddh 0 sg13g2_buf_2
 
-* TWO COPIES, ONE STARTED SET AND ONE CLEAR
-xset clk cen 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 done_s
-+ al0_s al1_s al2_s al3_s an0_s an1_s an2_s an3_s
-+ dl0_s dl1_s dl2_s dl3_s dl4_s dl5_s dl6_s dl7_s dl8_s dl9_s dl10_s dl11_s dl12_s dl13_s dl14_s dl15_s
-+ pclk_s rden_s wren_s pre_n_s foot_s we_s sarst_s vddl 0 sram_ctrl
-xtset pclk_s rden_s 0 0 vddh sae_s done_s vddl 0 sram_timer
-xclr clk cen 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 done_c
-+ al0_c al1_c al2_c al3_c an0_c an1_c an2_c an3_c
-+ dl0_c dl1_c dl2_c dl3_c dl4_c dl5_c dl6_c dl7_c dl8_c dl9_c dl10_c dl11_c dl12_c dl13_c dl14_c dl15_c
-+ pclk_c rden_c wren_c pre_n_c foot_c we_c sarst_c vddl 0 sram_ctrl
-xtclr pclk_c rden_c 0 0 vddh sae_c done_c vddl 0 sram_timer
+* POWER-UP COPIES
+* Copy pX_Y_Z starts with the enable latches set (X = 1) or clear, and the CEN and WEN
+* latches holding Y and Z. The decoder's enable gates and sram_colload load every line as
+* in the macro. No wordline is driven here, so the wordline gates of sram_colload are tied
+* low.
+xp100 clk high high 0 0 0 0 done_n_p100 rwlr_p100
++ al0_p100 al1_p100 al2_p100 al3_p100 an0_p100 an1_p100 an2_p100 an3_p100 en_p100 enb_p100
++ rden_p100 wren_p100 pre_n_p100 foot_p100 we_p100 sarst_p100 vddl 0 sram_ctrl
+xtp100 rden_p100 wren_p100 pre_n_p100 sarst_p100 0 0 0 rwlr_p100 sae_p100 done_n_p100 vddl 0 sram_timer
+xdp100 rden_p100 wren_p100 vddl 0 sram_decload
+xlp100 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p100 pre_n_p100 we_p100 sae_p100 sarst_p100 en_p100 enb_p100 vddl 0 sram_colload
 
-* LOADS
-* The lines as the macro loads them: 16 column peripheries and 77 um of line.
-xlpre_s pre_n_s 0 cparasitic c=60f
-xlpre_c pre_n_c 0 cparasitic c=60f
-xlfoot_s foot_s 0 cparasitic c=30f
-xlfoot_c foot_c 0 cparasitic c=30f
-xlsae_s sae_s 0 cparasitic c=50f
-xlsae_c sae_c 0 cparasitic c=50f
+xp101 clk high high 0 0 0 0 done_n_p101 rwlr_p101
++ al0_p101 al1_p101 al2_p101 al3_p101 an0_p101 an1_p101 an2_p101 an3_p101 en_p101 enb_p101
++ rden_p101 wren_p101 pre_n_p101 foot_p101 we_p101 sarst_p101 vddl 0 sram_ctrl
+xtp101 rden_p101 wren_p101 pre_n_p101 sarst_p101 0 0 0 rwlr_p101 sae_p101 done_n_p101 vddl 0 sram_timer
+xdp101 rden_p101 wren_p101 vddl 0 sram_decload
+xlp101 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p101 pre_n_p101 we_p101 sae_p101 sarst_p101 en_p101 enb_p101 vddl 0 sram_colload
 
-.ic v(xset.pclk_i)={vdd} v(xset.pclkb)=0 v(xclr.pclk_i)=0 v(xclr.pclkb)={vdd}
+xp110 clk high high 0 0 0 0 done_n_p110 rwlr_p110
++ al0_p110 al1_p110 al2_p110 al3_p110 an0_p110 an1_p110 an2_p110 an3_p110 en_p110 enb_p110
++ rden_p110 wren_p110 pre_n_p110 foot_p110 we_p110 sarst_p110 vddl 0 sram_ctrl
+xtp110 rden_p110 wren_p110 pre_n_p110 sarst_p110 0 0 0 rwlr_p110 sae_p110 done_n_p110 vddl 0 sram_timer
+xdp110 rden_p110 wren_p110 vddl 0 sram_decload
+xlp110 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p110 pre_n_p110 we_p110 sae_p110 sarst_p110 en_p110 enb_p110 vddl 0 sram_colload
 
-.tran 20p 40n 0 100p
-.meas tran pclk_start_set find v(pclk_s) at=20p
-.meas tran pre_n_set_mv max par('v(pre_n_s)*1000') from=10n to=40n
-.meas tran pre_n_clear_mv max par('v(pre_n_c)*1000') from=10n to=40n
-.meas tran pre_n_after_period_mv param='max(pre_n_set_mv, pre_n_clear_mv)'
+xp111 clk high high 0 0 0 0 done_n_p111 rwlr_p111
++ al0_p111 al1_p111 al2_p111 al3_p111 an0_p111 an1_p111 an2_p111 an3_p111 en_p111 enb_p111
++ rden_p111 wren_p111 pre_n_p111 foot_p111 we_p111 sarst_p111 vddl 0 sram_ctrl
+xtp111 rden_p111 wren_p111 pre_n_p111 sarst_p111 0 0 0 rwlr_p111 sae_p111 done_n_p111 vddl 0 sram_timer
+xdp111 rden_p111 wren_p111 vddl 0 sram_decload
+xlp111 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p111 pre_n_p111 we_p111 sae_p111 sarst_p111 en_p111 enb_p111 vddl 0 sram_colload
+
+xp000 clk high high 0 0 0 0 done_n_p000 rwlr_p000
++ al0_p000 al1_p000 al2_p000 al3_p000 an0_p000 an1_p000 an2_p000 an3_p000 en_p000 enb_p000
++ rden_p000 wren_p000 pre_n_p000 foot_p000 we_p000 sarst_p000 vddl 0 sram_ctrl
+xtp000 rden_p000 wren_p000 pre_n_p000 sarst_p000 0 0 0 rwlr_p000 sae_p000 done_n_p000 vddl 0 sram_timer
+xdp000 rden_p000 wren_p000 vddl 0 sram_decload
+xlp000 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p000 pre_n_p000 we_p000 sae_p000 sarst_p000 en_p000 enb_p000 vddl 0 sram_colload
+
+xp001 clk high high 0 0 0 0 done_n_p001 rwlr_p001
++ al0_p001 al1_p001 al2_p001 al3_p001 an0_p001 an1_p001 an2_p001 an3_p001 en_p001 enb_p001
++ rden_p001 wren_p001 pre_n_p001 foot_p001 we_p001 sarst_p001 vddl 0 sram_ctrl
+xtp001 rden_p001 wren_p001 pre_n_p001 sarst_p001 0 0 0 rwlr_p001 sae_p001 done_n_p001 vddl 0 sram_timer
+xdp001 rden_p001 wren_p001 vddl 0 sram_decload
+xlp001 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p001 pre_n_p001 we_p001 sae_p001 sarst_p001 en_p001 enb_p001 vddl 0 sram_colload
+
+xp010 clk high high 0 0 0 0 done_n_p010 rwlr_p010
++ al0_p010 al1_p010 al2_p010 al3_p010 an0_p010 an1_p010 an2_p010 an3_p010 en_p010 enb_p010
++ rden_p010 wren_p010 pre_n_p010 foot_p010 we_p010 sarst_p010 vddl 0 sram_ctrl
+xtp010 rden_p010 wren_p010 pre_n_p010 sarst_p010 0 0 0 rwlr_p010 sae_p010 done_n_p010 vddl 0 sram_timer
+xdp010 rden_p010 wren_p010 vddl 0 sram_decload
+xlp010 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p010 pre_n_p010 we_p010 sae_p010 sarst_p010 en_p010 enb_p010 vddl 0 sram_colload
+
+xp011 clk high high 0 0 0 0 done_n_p011 rwlr_p011
++ al0_p011 al1_p011 al2_p011 al3_p011 an0_p011 an1_p011 an2_p011 an3_p011 en_p011 enb_p011
++ rden_p011 wren_p011 pre_n_p011 foot_p011 we_p011 sarst_p011 vddl 0 sram_ctrl
+xtp011 rden_p011 wren_p011 pre_n_p011 sarst_p011 0 0 0 rwlr_p011 sae_p011 done_n_p011 vddl 0 sram_timer
+xdp011 rden_p011 wren_p011 vddl 0 sram_decload
+xlp011 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_p011 pre_n_p011 we_p011 sae_p011 sarst_p011 en_p011 enb_p011 vddl 0 sram_colload
+
+* READ COPIES
+* Address 0, read in every cycle, at the fastest and the slowest trim code.
+xr0 clk 0 high 0 0 0 0 done_n_r0 rwlr_r0
++ al0_r0 al1_r0 al2_r0 al3_r0 an0_r0 an1_r0 an2_r0 an3_r0 en_r0 enb_r0
++ rden_r0 wren_r0 pre_n_r0 foot_r0 we_r0 sarst_r0 vddl 0 sram_ctrl
+xtr0 rden_r0 wren_r0 pre_n_r0 sarst_r0 0 0 0 rwlr_r0 sae_r0 done_n_r0 vddl 0 sram_timer
+xdr0 rden_r0 wren_r0 vddl 0 sram_decload
+xlr0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_r0 pre_n_r0 we_r0 sae_r0 sarst_r0 en_r0 enb_r0 vddl 0 sram_colload
+
+xr7 clk 0 high 0 0 0 0 done_n_r7 rwlr_r7
++ al0_r7 al1_r7 al2_r7 al3_r7 an0_r7 an1_r7 an2_r7 an3_r7 en_r7 enb_r7
++ rden_r7 wren_r7 pre_n_r7 foot_r7 we_r7 sarst_r7 vddl 0 sram_ctrl
+xtr7 rden_r7 wren_r7 pre_n_r7 sarst_r7 vddl vddl vddl rwlr_r7 sae_r7 done_n_r7 vddl 0 sram_timer
+xdr7 rden_r7 wren_r7 vddl 0 sram_decload
+xlr7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ foot_r7 pre_n_r7 we_r7 sae_r7 sarst_r7 en_r7 enb_r7 vddl 0 sram_colload
+
+* INITIAL STATES
+.ic v(rden_p100)={vdd} v(xp100.rdenb)=0 v(wren_p100)={vdd} v(xp100.wrenb)=0
+.ic v(xp100.xlcen.x)={vdd} v(xp100.xlwen.x)={vdd}
+.ic v(rden_p101)={vdd} v(xp101.rdenb)=0 v(wren_p101)={vdd} v(xp101.wrenb)=0
+.ic v(xp101.xlcen.x)={vdd} v(xp101.xlwen.x)=0
+.ic v(rden_p110)={vdd} v(xp110.rdenb)=0 v(wren_p110)={vdd} v(xp110.wrenb)=0
+.ic v(xp110.xlcen.x)=0 v(xp110.xlwen.x)={vdd}
+.ic v(rden_p111)={vdd} v(xp111.rdenb)=0 v(wren_p111)={vdd} v(xp111.wrenb)=0
+.ic v(xp111.xlcen.x)=0 v(xp111.xlwen.x)=0
+.ic v(rden_p000)=0 v(xp000.rdenb)={vdd} v(wren_p000)=0 v(xp000.wrenb)={vdd}
+.ic v(xp000.xlcen.x)={vdd} v(xp000.xlwen.x)={vdd}
+.ic v(rden_p001)=0 v(xp001.rdenb)={vdd} v(wren_p001)=0 v(xp001.wrenb)={vdd}
+.ic v(xp001.xlcen.x)={vdd} v(xp001.xlwen.x)=0
+.ic v(rden_p010)=0 v(xp010.rdenb)={vdd} v(wren_p010)=0 v(xp010.wrenb)={vdd}
+.ic v(xp010.xlcen.x)=0 v(xp010.xlwen.x)={vdd}
+.ic v(rden_p011)=0 v(xp011.rdenb)={vdd} v(wren_p011)=0 v(xp011.wrenb)={vdd}
+.ic v(xp011.xlcen.x)=0 v(xp011.xlwen.x)=0
+.ic v(rden_r0)=0 v(xr0.rdenb)={vdd} v(wren_r0)=0 v(xr0.wrenb)={vdd}
+.ic v(rden_r7)=0 v(xr7.rdenb)={vdd} v(wren_r7)=0 v(xr7.wrenb)={vdd}
+
+* RUN
+.tran 20p 42n 0 100p
+.control
+save v(pre_n_p100) v(pre_n_p101) v(pre_n_p110) v(pre_n_p111) v(pre_n_p000) v(pre_n_p001) v(pre_n_p010) v(pre_n_p011) v(sae_r0) v(done_n_r0) v(sae_r7) v(done_n_r7) v(vddl)
+run
+
+* PRECHARGE AFTER ONE PERIOD
+let pre_n_after_period_mv = 0
+meas tran peak_p100 max v(pre_n_p100) from=10n to=42n
+let peak = peak_p100 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+meas tran peak_p101 max v(pre_n_p101) from=10n to=42n
+let peak = peak_p101 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+meas tran peak_p110 max v(pre_n_p110) from=10n to=42n
+let peak = peak_p110 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+meas tran peak_p111 max v(pre_n_p111) from=10n to=42n
+let peak = peak_p111 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+meas tran peak_p000 max v(pre_n_p000) from=10n to=42n
+let peak = peak_p000 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+meas tran peak_p001 max v(pre_n_p001) from=10n to=42n
+let peak = peak_p001 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+meas tran peak_p010 max v(pre_n_p010) from=10n to=42n
+let peak = peak_p010 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+meas tran peak_p011 max v(pre_n_p011) from=10n to=42n
+let peak = peak_p011 * 1000
+let pre_n_after_period_mv = (peak gt pre_n_after_period_mv) * peak + (peak le pre_n_after_period_mv) * pre_n_after_period_mv
+print pre_n_after_period_mv
+
+* SENSE ENABLE AND DONE IN EVERY READ
+* A read counts as missed where SAE never passes VDDL/2 inside its period, or DONE_N falls
+* through VDDL/2 before SAE rises through it or not at all. The first samples past the
+* threshold are compared on the 20 ps print grid.
+linearize
+let half = vecmax(v(vddl)) / 2
+let sae_missed_reads = 0
+let sae_to_done_min_ps = 1e6
+let stop = 1e-6
+foreach code r0 r7
+  foreach edge 2e-9 12e-9 22e-9 32e-9
+    let inside = (time ge $edge) and (time lt $edge + 10e-9)
+    let sae_up = inside and (v(sae_$code) gt half)
+    let done_down = inside and (v(done_n_$code) lt half)
+    let sae_at = vecmin(time * sae_up + stop * (1 - sae_up))
+    let done_at = vecmin(time * done_down + stop * (1 - done_down))
+    if (sae_at ge stop) or (done_at ge stop) or (done_at lt sae_at)
+      let sae_missed_reads = sae_missed_reads + 1
+    else
+      let lag = (done_at - sae_at) * 1e12
+      let sae_to_done_min_ps = (lag lt sae_to_done_min_ps) * lag + (lag ge sae_to_done_min_ps) * sae_to_done_min_ps
+    end
+  end
+end
+print sae_missed_reads
+print sae_to_done_min_ps
+.endc
 .end

@@ -4,6 +4,7 @@ sram16x16 macro at 100 MHz, default trim code
 .include ../spice/sram_decoder.spice
 .include ../spice/sram_timer.spice
 .include ../spice/sram_ctrl.spice
+.include ../spice/sram_din.spice
 .include ../spice/sram16x16.spice
 .include pattern.spice
 .include preset.spice
@@ -83,8 +84,8 @@ xcq14 q14 0 cparasitic c=10f
 xlq15 ql15 q15 vddh 0 sg13g2_buf_2
 xcq15 q15 0 cparasitic c=10f
 
-* POWER-UP STATE OF THE PULSE LATCH
-.ic v(xm.xctrl.pclk_i)=0 v(xm.xctrl.pclkb)={vdd}
+* POWER-UP STATE OF THE ENABLE LATCHES
+.ic v(xm.rden)=0 v(xm.xctrl.rdenb)={vdd} v(xm.wren)=0 v(xm.xctrl.wrenb)={vdd}
 
 * POWER-UP STATE OF THE LEVEL CONVERTERS
 .ic v(xm.xp0.xlc.hold)={vddh} v(xm.xp0.xlc.holdb)=0

@@ -18,21 +18,6 @@ xba0 a0 a0_s vddh 0 sg13g2_buf_2
 xba1 a1 a1_s vddh 0 sg13g2_buf_2
 xba2 a2 a2_s vddh 0 sg13g2_buf_2
 xba3 a3 a3_s vddh 0 sg13g2_buf_2
-xbd0 d0 d0_s vddh 0 sg13g2_buf_2
-xbd1 d1 d1_s vddh 0 sg13g2_buf_2
-xbd2 d2 d2_s vddh 0 sg13g2_buf_2
-xbd3 d3 d3_s vddh 0 sg13g2_buf_2
-xbd4 d4 d4_s vddh 0 sg13g2_buf_2
-xbd5 d5 d5_s vddh 0 sg13g2_buf_2
-xbd6 d6 d6_s vddh 0 sg13g2_buf_2
-xbd7 d7 d7_s vddh 0 sg13g2_buf_2
-xbd8 d8 d8_s vddh 0 sg13g2_buf_2
-xbd9 d9 d9_s vddh 0 sg13g2_buf_2
-xbd10 d10 d10_s vddh 0 sg13g2_buf_2
-xbd11 d11 d11_s vddh 0 sg13g2_buf_2
-xbd12 d12 d12_s vddh 0 sg13g2_buf_2
-xbd13 d13 d13_s vddh 0 sg13g2_buf_2
-xbd14 d14 d14_s vddh 0 sg13g2_buf_2
 xbd15 d15 d15_s vddh 0 sg13g2_buf_2
 
 * TRIM CODE 4
@@ -42,16 +27,19 @@ xbt1 trim1 0 vddh 0 sg13g2_buf_2
 xbt2 trim2 trim_hi vddh 0 sg13g2_buf_2
 
 * CONTROL, DECODE AND TIMING
-xctrl clk cen wen a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 done
-+ al0 al1 al2 al3 an0 an1 an2 an3
-+ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ pclk rden wren pre_n foot we sarst vddl 0 sram_ctrl
+xctrl clk cen wen a0 a1 a2 a3 done_n rwlr
++ al0 al1 al2 al3 an0 an1 an2 an3 en enb
++ rden wren pre_n foot we sarst vddl 0 sram_ctrl
 xdec al0 al1 al2 al3 an0 an1 an2 an3 rden wren
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vddl 0 sram_decoder
-xtim pclk rden trim0 trim1 trim2 sae done vddl 0 sram_timer
+xtim rden wren pre_n sarst trim0 trim1 trim2 rwlr sae done_n vddl 0 sram_timer
+
+* DATA LATCH OF COLUMN 15
+* The other 15 latches only load EN and ENB, so sram_colload carries their gates.
+xld15 d15 en enb dl15 dn15 vddl 0 sram_latch
+xcdl15 dl15 0 cparasitic c=8f
 
 * COLUMN 15 AND THE LOAD OF THE OTHER 15
 xcol bl15 blb15
@@ -61,32 +49,14 @@ xcol bl15 blb15
 xp15 bl15 blb15 pre_n we dl15 sae sarst q15 vddl vddh 0 sram_periph
 xload wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ foot pre_n we sae sarst vddl 0 sram_colload
-
-* DATA LINES
-xcdl0 dl0 0 cparasitic c=8f
-xcdl1 dl1 0 cparasitic c=8f
-xcdl2 dl2 0 cparasitic c=8f
-xcdl3 dl3 0 cparasitic c=8f
-xcdl4 dl4 0 cparasitic c=8f
-xcdl5 dl5 0 cparasitic c=8f
-xcdl6 dl6 0 cparasitic c=8f
-xcdl7 dl7 0 cparasitic c=8f
-xcdl8 dl8 0 cparasitic c=8f
-xcdl9 dl9 0 cparasitic c=8f
-xcdl10 dl10 0 cparasitic c=8f
-xcdl11 dl11 0 cparasitic c=8f
-xcdl12 dl12 0 cparasitic c=8f
-xcdl13 dl13 0 cparasitic c=8f
-xcdl14 dl14 0 cparasitic c=8f
-xcdl15 dl15 0 cparasitic c=8f
++ foot pre_n we sae sarst en enb vddl 0 sram_colload
 
 * Q LOAD
 xlq15 ql15 q15 vddh 0 sg13g2_buf_2
 xcq15 q15 0 cparasitic c=10f
 
-* POWER-UP STATE OF THE PULSE LATCH
-.ic v(xctrl.pclk_i)=0 v(xctrl.pclkb)={vdd}
+* POWER-UP STATE OF THE ENABLE LATCHES
+.ic v(rden)=0 v(xctrl.rdenb)={vdd} v(wren)=0 v(xctrl.wrenb)={vdd}
 
 * POWER-UP STATE OF THE LEVEL CONVERTERS
 .ic v(xp15.xlc.hold)={vddh} v(xp15.xlc.holdb)=0
@@ -96,7 +66,12 @@ xcq15 q15 0 cparasitic c=10f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q15) v(bl15) v(blb15) v(sae)
+save v(clk) v(q15) v(bl15) v(blb15) v(sae) v(rwlr) v(we) v(pre_n) v(en)
+save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
+save v(foot)
+save v(xcol.xc0_q) v(xcol.xc0_qb) v(xcol.xc1_q) v(xcol.xc1_qb) v(xcol.xc2_q) v(xcol.xc2_qb) v(xcol.xc3_q) v(xcol.xc3_qb) v(xcol.xc4_q) v(xcol.xc4_qb) v(xcol.xc5_q) v(xcol.xc5_qb) v(xcol.xc6_q) v(xcol.xc6_qb) v(xcol.xc7_q) v(xcol.xc7_qb)
+save v(xcol.xc8_q) v(xcol.xc8_qb) v(xcol.xc9_q) v(xcol.xc9_qb) v(xcol.xc10_q) v(xcol.xc10_qb) v(xcol.xc11_q) v(xcol.xc11_qb) v(xcol.xc12_q) v(xcol.xc12_qb) v(xcol.xc13_q) v(xcol.xc13_qb) v(xcol.xc14_q) v(xcol.xc14_qb) v(xcol.xc15_q) v(xcol.xc15_qb)
 run
 let clk = v(clk)
 let q15 = v(q15)
@@ -104,5 +79,36 @@ let bl = v(bl15)
 let blb = v(blb15)
 let sae = v(sae)
 wrdata column.dat clk q15 bl blb sae
+
+* TIMING ORDER
+* One row is up at a time, so the sum of the rows stands for the addressed wordline.
+let rwl = v(rwl0) + v(rwl1) + v(rwl2) + v(rwl3) + v(rwl4) + v(rwl5) + v(rwl6) + v(rwl7) + v(rwl8) + v(rwl9) + v(rwl10) + v(rwl11) + v(rwl12) + v(rwl13) + v(rwl14) + v(rwl15)
+let wwl = v(wwl0) + v(wwl1) + v(wwl2) + v(wwl3) + v(wwl4) + v(wwl5) + v(wwl6) + v(wwl7) + v(wwl8) + v(wwl9) + v(wwl10) + v(wwl11) + v(wwl12) + v(wwl13) + v(wwl14) + v(wwl15)
+let rwlr = v(rwlr)
+let we = v(we)
+let pre_n = v(pre_n)
+let en = v(en)
+wrdata order.dat clk rwl rwlr wwl we pre_n en
+
+* WRITE WINDOW
+* q - qb of each row of the drawn column, by its flat extracted names.
+let foot = v(foot)
+let cell0 = v(xcol.xc0_q) - v(xcol.xc0_qb)
+let cell1 = v(xcol.xc1_q) - v(xcol.xc1_qb)
+let cell2 = v(xcol.xc2_q) - v(xcol.xc2_qb)
+let cell3 = v(xcol.xc3_q) - v(xcol.xc3_qb)
+let cell4 = v(xcol.xc4_q) - v(xcol.xc4_qb)
+let cell5 = v(xcol.xc5_q) - v(xcol.xc5_qb)
+let cell6 = v(xcol.xc6_q) - v(xcol.xc6_qb)
+let cell7 = v(xcol.xc7_q) - v(xcol.xc7_qb)
+let cell8 = v(xcol.xc8_q) - v(xcol.xc8_qb)
+let cell9 = v(xcol.xc9_q) - v(xcol.xc9_qb)
+let cell10 = v(xcol.xc10_q) - v(xcol.xc10_qb)
+let cell11 = v(xcol.xc11_q) - v(xcol.xc11_qb)
+let cell12 = v(xcol.xc12_q) - v(xcol.xc12_qb)
+let cell13 = v(xcol.xc13_q) - v(xcol.xc13_qb)
+let cell14 = v(xcol.xc14_q) - v(xcol.xc14_qb)
+let cell15 = v(xcol.xc15_q) - v(xcol.xc15_qb)
+wrdata write.dat clk foot cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15
 .endc
 .end

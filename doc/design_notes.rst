@@ -284,6 +284,141 @@ Timing rebuild, second attempt (not adopted)
    copy of the SAE buffer and its load, and fewer and smaller gates on the slowly moving
    lines, each weighed on the column bench's VDDL current as well as its timing.
 
+Timing rebuild, third attempt (adopted)
+   Starting from the second attempt (commit aac778b), each change was weighed on the column
+   bench's VDDL current as well as its timing. The current came from copies of the column
+   bench in which each group of the control's and timer's gates has its own VDDL source,
+   run with ``signoff sim ... trim --corner tt`` for 400 ns at VDDL 0.72 V and averaged over
+   200 to 400 ns, where reads and writes alternate. The timing came from the same bench at
+   ss_cold stopped at 230 ns (21 cycles). All runs were on copies of the tree in
+   ``build/var/`` on 2026-12-25, with up to eleven runs sharing the 8 cores. On these
+   probes the control before this rebuild (commit 08803eb) drew 104.6 uA and the second attempt
+   231.3 uA. The largest of the second attempt's groups were the full-size copy of the SAE
+   buffer (14.4 uA), the precharge gates (22.9 uA), the set gates (20.9 uA), the SARST
+   chain (21.5 uA), the SAE buffer (26.8 uA) and the latch enable (17.8 uA).
+
+   Failures met on the way, each with its fix:
+
+   - A first cut with one set gate, four output gates and one reset gate on each enable
+     latch and one NOR3 gate for ckpc set PCLK 0.85 ns after the edge in the first write at
+     ss_cold and 1.18 ns in later ones, against 0.72 ns: each late back half delayed the
+     start of the next access. Two set gates and six output gates now set each line about
+     0.75 ns after the edge; eight output gates with two set gates set it 0.06 ns later than
+     six, since they load their own line and the set pulse.
+   - With the latches restored but one reset gate each and a smaller latch enable, DONE
+     reached the latch's inner node in 0.72 ns and PCLK fell 0.86 ns later, against 0.52
+     and 0.66 ns, and the accesses slipped until the write of cycle 19 did not start. Two
+     reset gates each stay.
+   - An x4 inverter in the middle of the SARST chain released SARST so late that SAE rose
+     0.42 ns later at ss_cold. The middle stage stays x16, and two x16 inverters drive the
+     line, as in the earlier control.
+   - One NOR3 gate for ckpc driving three set gates, with the hold-off at the supply end of
+     its PMOS stack, rose so late at ss_cold that PCLK came 1.34 ns after the edge from the
+     15th cycle on. The hold-off now drives the PMOS at the output end, and ckpc drives only
+     the precharge's set gate.
+   - The replica bitline, restored from PRE_N, brought the detector low again only 0.5 ns
+     before the next edge at ss_cold (short run of aac778b), so any slower back half ran
+     into the next access. A 4 um PMOS on the replica wordline now restores it as soon as
+     the replica stacks are off.
+   - A copy of the SAE buffer at exactly a third of its size and load fired DONE in writes
+     0.23 ns later than a lighter copy, and the latches reopened 7.14 ns after the edge at
+     ss_cold. The copy keeps three quarters of a third of the SAE line's load and half of
+     the real NAND stage; the write window row holds its margin (table below).
+   - With an x4 inverter for sarst_n and three sense enable NAND gates, SAE at code 7 and
+     ss_cold fell only once the replica bitline was restored, and DONE was still up 0.3 ns
+     into the next period, so the control bench counted 3 missed reads. With an x16 inverter
+     DONE_N rose 11.84 ns into the bench, and with four NAND gates as well 11.68 ns, against
+     12.32 ns, each before the next period at 12 ns; the bench counts no miss.
+   - With these changes the probe drew 179.1 uA, and the whole macro at tt (``signoff sim
+     ... macro --corner tt`` on a copy of that tree) read back with 0 errors at 1.897 ns but
+     took 307.6 uW, over the power row. The macro's VDDL rose 1.5 times as much as the
+     probe's. The PCLK latch, which drove a copy of the RDEN line's load to start the
+     replica, was then removed: the replica wordline driver takes a NOR of RDEN and WREN at
+     the far ends of the lines (``sram_wldrvr``), the reset gates take DONE_N alone, the
+     precharge and the hold-off take a NOR of the two lines, and the copy of the SAE buffer
+     is enabled by WREN. The probe fell to 155.9 uA.
+   - With 0.6 um NMOS on both NOR inputs the replica wordline rose 0.26 ns after the write
+     wordline in writes, because the node between the PMOS discharges through the WREN
+     NMOS, and up to 0.13 ns after the read wordline in reads (0.16 ns with the WREN NMOS at
+     1.2 um). At 0.9 um it led the read
+     wordline by 0.14 ns and the split at ss_cold fell to 122 mV. The RDEN NMOS is 0.75 um
+     and the WREN NMOS 0.9 um: the replica wordline then lies within 0.05 ns of the real
+     one in reads and writes at ss_cold on the short run.
+
+   - With four sense enable NAND gates the whole column bench gave clock to Q 0.084 ns
+     sooner at ss_cold than with three, and the split at the default code fell to
+     124.22 mV at ss_cold and 103.86 mV at sf_cold, against 129.92 and 108.93 mV. Three NAND gates and the x16 inverter for sarst_n stay; the control bench
+     then counts no missed read at any corner.
+
+   The adopted circuit, run with ``signoff sim`` on the tree of this rebuild (column bench
+   ``trim`` on the drawn column and control bench ``ctrl``, every corner, 2026-12-25, with
+   up to eleven runs sharing the 8 cores), drew 154.4 uA on the probe at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Clock to Q
+        - Split
+        - Replica lead
+        - Precharge wait
+        - Latches open
+        - Write margin
+        - Power-up PRE_N
+        - SAE to DONE
+      * - ss_cold
+        - 4.739 ns
+        - 129.92 mV
+        - 0.025 ns
+        - 0.906 ns
+        - 6.575 ns
+        - 1.777 ns
+        - 0.409 mV
+        - at least 0.52 ns
+      * - sf_cold
+        - 3.048 ns
+        - 108.93 mV
+        - 0.012 ns
+        - 0.474 ns
+        - 4.158 ns
+        - 0.990 ns
+        - 0.308 mV
+        - at least 0.32 ns
+      * - tt
+        - 2.569 ns
+        - 135.65 mV
+        - 0.003 ns
+        - 0.438 ns
+        - 3.625 ns
+        - 0.906 ns
+        - 0.151 mV
+        - at least 0.18 ns
+      * - ff_hot
+        - 1.521 ns
+        - 139.74 mV
+        - 0.000 ns
+        - 0.237 ns
+        - 3.378 ns
+        - 0.518 ns
+        - 0.181 mV
+        - at least 0.10 ns
+      * - fs_hot
+        - 2.287 ns
+        - 169.28 mV
+        - 0.003 ns
+        - 0.402 ns
+        - 3.562 ns
+        - 0.838 ns
+        - 0.141 mV
+        - at least 0.22 ns
+
+   Every corner read back with 0 errors on the column bench, and SAE rose in every read at
+   codes 0 and 7 on the control bench. Clock to Q at ss_cold stays over the 4.2 ns target
+   and under the specification's 5 ns. The split at sf_cold at the default code stays under
+   120 mV, as in the second attempt (110.42 mV): the NAND detector trips higher with fast
+   PMOS, and the trim procedure, not built yet, picks the code per process. The whole
+   macro's figures come from the CI run named in the note on the CI's CPU time.
+
 Simulation
 ----------
 

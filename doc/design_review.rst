@@ -56,10 +56,10 @@ built yet is named by its row in ``signoff/pending``.
    * - DR7
      - A deselected cycle or a pulse latch that powers up set leaves precharge off.
      - serious
-     - The pulse generator fires only for a latched access, and the replica wordline follows
-       PCLK alone, so DONE clears a set latch.
+     - The set pulses fire only for a latched access, and the replica wordline rises from
+       RDEN or WREN, so DONE clears any enable latch that powers up set.
      - deselected cycles of the macro pattern; ``ctrl_powerup`` on the ctrl bench, started
-       from both states
+       from both states of the enable latches and all four of the CEN and WEN latches
    * - DR8
      - A timer slip moves model and transistors alike, so no item goes from pass to fail.
      - minor
@@ -99,30 +99,37 @@ built yet is named by its row in ``signoff/pending``.
      - TRIM code 7 at ss_cold: DONE comes from the replica detector ahead of SAE, ends RDEN
        before SAE rises, and every read fails.
      - serious
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). DONE is to come from SAE in a read, and from a loaded copy of the SAE
-       buffer in a write or a deselected cycle.
-     - ``timing_order_rebuild`` and ``row_sae_every_code`` in ``signoff/pending``
+     - Third timing rebuild (design notes, third attempt): DONE comes from SAE in a
+       read and from a smaller copy of the SAE buffer and its load in a write, and resets
+       RDEN and WREN directly.
+     - ``sae_every_read`` on the ctrl bench at codes 0 and 7, every corner (0 missed reads,
+       DONE at least 80 ps after SAE)
    * - DR15
      - Clock to Q 6.84 ns at ss_cold, set by slow buffers and a late detector, not by the
        bitline.
      - serious
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). Size the path by logical effort to 4.2 ns at ss_cold on the schematic.
-     - ``clk_to_q_4v2_ss_cold`` in ``signoff/pending``; ``clk_to_q_default`` (reported)
+     - In part. The third timing rebuild sets RDEN and WREN two stages after CLK and
+       brings clock to Q at ss_cold under 5 ns on the drawn column, but not to 4.2 ns.
+     - ``clk_to_q_default`` (reported) on the column bench; ``clk_to_q_4v2_ss_cold`` in
+       ``signoff/pending``
    * - DR16
      - The replica wordline follows PCLK, 0.6 ns of discharge ahead of the real one at ss_cold.
      - serious
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). The replica wordline rises through a copy of the enable path.
-     - ``row_replica_wordline`` in ``signoff/pending``
+     - The replica wordline driver takes RDEN and WREN at the far ends of their lines through
+       a NOR sized like the wordline driver's NAND (third timing rebuild).
+     - ``replica_wordline`` on the column bench, every corner
    * - DR17
      - Precharge turns on while the written row's wordline and WE are still up at ss_cold.
      - serious
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). The precharge enable waits for WWL, RWL and WE low.
-     - ``row_precharge_after_wordline`` in ``signoff/pending``
+     - Precharge comes back on only once the replica wordline, which falls last, and WE
+       are low (third timing rebuild).
+     - ``precharge_after_wordline`` on the column bench, every corner
    * - DR18
      - The input latches reopen 8.4 ns after the edge at ss_cold, 1.6 ns before the next one.
      - serious
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). DR15 and DR16 shorten the access.
-     - ``row_latch_reopen`` in ``signoff/pending``
+     - The latches reopen three stages after RDEN, WREN and WE are low, with the back
+       half of the cycle sized for it (third timing rebuild).
+     - ``latch_reopen`` on the column bench, every corner
    * - DR19
      - CI needs 330 to 410 CPU minutes, over 120 minutes of wall time on two cores, and no
        integration setting was known to be accurate.
@@ -144,22 +151,25 @@ built yet is named by its row in ``signoff/pending``.
      - The offset deck names an absolute path of the kit, and the control bench loads PRE_N
        with a guess.
      - minor
-     - In part. The offset and level converter hold decks take the leaf netlists from the
-       sign-off's cells file and name no path of the kit. The control bench's PRE_N load is
-       still an estimate.
+     - The offset and level converter hold decks take the leaf netlists from the sign-off's
+       cells file and name no path of the kit. The control bench loads every line with the
+       gate devices and wire of the other 15 column peripheries (``sram_colload``) and the
+       decoder's enable gates (``sram_decload``), as the column bench does.
      - the offset and control benches
    * - DR22
      - DONE taken only from SAE hangs every write and a deselected power-up.
      - serious
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). As part of DR14, DONE from the replica through a copy of the SAE buffer
-       outside reads, and a power-up row from all CEN and WEN latch states.
-     - ``timing_order_rebuild`` and ``ctrl_powerup_cen_wen_states`` in ``signoff/pending``
+     - In a write DONE comes from the replica through a smaller copy of the SAE buffer
+       and its load; a deselected cycle starts nothing, and an enable latch that powers up set
+       starts the replica (third timing rebuild).
+     - the macro bench at every corner; ``ctrl_powerup`` from both enable latch states and
+       all four CEN and WEN latch states; ``write_window`` on the column bench
    * - DR23
      - With DONE after SAE the back half of the cycle passes the next edge at ss_cold.
      - serious
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). DONE resets RDEN and WREN directly, and the latches reopen on RDEN,
-       WREN and WE low.
-     - ``row_latch_reopen`` in ``signoff/pending``
+     - DONE resets RDEN and WREN directly, and the latches reopen on RDEN, WREN and WE
+       low (third timing rebuild).
+     - ``latch_reopen`` on the column bench; the macro's back-to-back cycles
    * - DR24
      - At 84 mV/ns a 1.3 ns bitline budget gives less than 120 mV.
      - serious
@@ -179,15 +189,16 @@ built yet is named by its row in ``signoff/pending``.
    * - DR27
      - A replica path of row gate and driver alone leads the real wordline by the RDEN line.
      - minor
-     - Not built yet: two rebuilds of the control and timer tried it and are not adopted (design notes, timing rebuild, first and second attempts). The replica path includes a copy of the RDEN gate and buffer.
-     - ``row_replica_wordline`` in ``signoff/pending``
+     - The replica wordline is driven from the RDEN and WREN lines themselves, so it
+       carries their gates, their load and their wire (third timing rebuild).
+     - ``replica_wordline`` on the column bench, every corner
    * - C1
      - The input latches reopen at the falling CLK edge while a long access at ss_cold with a
        3 ns high phase is still writing, so new data reaches the write drivers.
      - serious
-     - The latch enable is NOR(CLK, PCLK): the latches stay closed until CLK is low and the
-       pulse latch has cleared, and the wordlines and WE fall within two stages of PCLK. The
-       pattern changes every input 0.5 ns after the edge and has a 3 ns high phase.
+     - The latches open only while CLK is low and RDEN, WREN and WE are low at the far ends
+       of their lines, so no wordline driver can rise while the inputs pass. The pattern
+       changes every input 0.5 ns after the edge and has a 3 ns high phase.
      - macro bench at every corner
    * - C2
      - In a write the sense amplifier's isolation conducts, the write swing reaches the level

@@ -3,16 +3,16 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDL VDD VSS
 
 * CONTROL, DECODE AND TIMING
-xctrl CLK CEN WEN A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 done
-+ al0 al1 al2 al3 an0 an1 an2 an3
-+ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
-+ pclk rden wren pre_n foot we sarst VDDL VSS sram_ctrl
+xctrl CLK CEN WEN A0 A1 A2 A3 done_n rwlr
++ al0 al1 al2 al3 an0 an1 an2 an3 en enb
++ rden wren pre_n foot we sarst VDDL VSS sram_ctrl
+xdin D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 en enb
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 VDDL VSS sram_din
 xdec al0 al1 al2 al3 an0 an1 an2 an3 rden wren
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + VDDL VSS sram_decoder
-xtim pclk rden TRIM0 TRIM1 TRIM2 sae done VDDL VSS sram_timer
+xtim rden wren pre_n sarst TRIM0 TRIM1 TRIM2 rwlr sae done_n VDDL VSS sram_timer
 
 * ARRAY
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -1,7 +1,7 @@
 .subckt sram_colload
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ FOOT PRE_N WE SAE SARST VDDL VSS
++ FOOT PRE_N WE SAE SARST EN ENB VDDL VSS
 
 * WORDLINES
 * Gates of 15 columns as one device each: two 0.3 um write access gates or two 0.5 um
@@ -86,6 +86,14 @@ xmsaen VSS SAE VSS VSS sg13_lv_nmos w=90u l=0.13u ng=30 m=1
 * reset inverter and the output pull-downs
 xmsrp VDDL SARST VDDL VDDL sg13_lv_pmos w=165u l=0.13u ng=30 m=1
 xmsrn VSS SARST VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=10 m=1
+
+* DATA LATCHES
+* 15 latches on the shared enables: 0.4 um NMOS and 0.3 um PMOS on EN, 0.6 um PMOS and
+* 0.2 um NMOS on ENB
+xmenn VSS EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=5 m=1
+xmenp VDDL EN VDDL VDDL sg13_lv_pmos w=4.5u l=0.13u ng=5 m=1
+xmenbp VDDL ENB VDDL VDDL sg13_lv_pmos w=9u l=0.13u ng=5 m=1
+xmenbn VSS ENB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=5 m=1
 
 * LINES ACROSS THE COLUMNS
 * 16 columns at the 4.2 um pitch plus 10 um, 77 um at 0.2 fF/um

@@ -53,22 +53,22 @@ xr12 ph3 pl0 sn12 VDDL VSS sram_nand2
 xr13 ph3 pl1 sn13 VDDL VSS sram_nand2
 xr14 ph3 pl2 sn14 VDDL VSS sram_nand2
 xr15 ph3 pl3 sn15 VDDL VSS sram_nand2
-xri0 sn0 sel0 VDDL VSS sram_inv
-xri1 sn1 sel1 VDDL VSS sram_inv
-xri2 sn2 sel2 VDDL VSS sram_inv
-xri3 sn3 sel3 VDDL VSS sram_inv
-xri4 sn4 sel4 VDDL VSS sram_inv
-xri5 sn5 sel5 VDDL VSS sram_inv
-xri6 sn6 sel6 VDDL VSS sram_inv
-xri7 sn7 sel7 VDDL VSS sram_inv
-xri8 sn8 sel8 VDDL VSS sram_inv
-xri9 sn9 sel9 VDDL VSS sram_inv
-xri10 sn10 sel10 VDDL VSS sram_inv
-xri11 sn11 sel11 VDDL VSS sram_inv
-xri12 sn12 sel12 VDDL VSS sram_inv
-xri13 sn13 sel13 VDDL VSS sram_inv
-xri14 sn14 sel14 VDDL VSS sram_inv
-xri15 sn15 sel15 VDDL VSS sram_inv
+xri0 sn0 sel0 VDDL VSS sram_inv4
+xri1 sn1 sel1 VDDL VSS sram_inv4
+xri2 sn2 sel2 VDDL VSS sram_inv4
+xri3 sn3 sel3 VDDL VSS sram_inv4
+xri4 sn4 sel4 VDDL VSS sram_inv4
+xri5 sn5 sel5 VDDL VSS sram_inv4
+xri6 sn6 sel6 VDDL VSS sram_inv4
+xri7 sn7 sel7 VDDL VSS sram_inv4
+xri8 sn8 sel8 VDDL VSS sram_inv4
+xri9 sn9 sel9 VDDL VSS sram_inv4
+xri10 sn10 sel10 VDDL VSS sram_inv4
+xri11 sn11 sel11 VDDL VSS sram_inv4
+xri12 sn12 sel12 VDDL VSS sram_inv4
+xri13 sn13 sel13 VDDL VSS sram_inv4
+xri14 sn14 sel14 VDDL VSS sram_inv4
+xri15 sn15 sel15 VDDL VSS sram_inv4
 
 * WORDLINE DRIVERS
 xw0 sel0 WREN WWL0 VDDL VSS sram_wldrv

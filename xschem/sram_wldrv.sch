@@ -5,33 +5,33 @@ V {}
 S {}
 E {}
 T {EN on the upper NMOS: the enable arrives last} 300 -300 0 0 0.2 0.2 {}
-T {driver sized for 16 cells and 67 um of line, about 30 fF, in 0.4 ns at ss_cold} 300 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {driver at a fan-out of four into 16 cells and 67 um of line, about 35 fF} 300 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDDL}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=g}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDDL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPS l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=l5 lab=VDDL}
 C {lab_pin.sym} 80 -200 0 0 {name=l6 lab=SEL}
 C {lab_pin.sym} 120 -170 0 0 {name=l7 lab=g}
 C {lab_pin.sym} 120 -200 0 0 {name=l8 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l9 lab=g}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 -70 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=SEL}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -200 0 0 {name=MPD l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -200 0 0 {name=MPD l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 0 {name=l17 lab=VDDL}
 C {lab_pin.sym} 230 -200 0 0 {name=l18 lab=g}
 C {lab_pin.sym} 270 -170 0 0 {name=l19 lab=WL}
 C {lab_pin.sym} 270 -200 0 0 {name=l20 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -100 0 0 {name=MND l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -100 0 0 {name=MND l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -130 0 0 {name=l21 lab=WL}
 C {lab_pin.sym} 230 -100 0 0 {name=l22 lab=g}
 C {lab_pin.sym} 270 -70 0 0 {name=l23 lab=VSS}

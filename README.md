@@ -16,9 +16,9 @@ pins.
  CLK CEN WEN A[3:0]         D[15:0]                  TRIM[2:0]
   |   |   |    |               |                         |
  +v---v---v----v------+        |                 +-------v--------+
- | sram_ctrl          |  PCLK, RDEN             | sram_timer      |
+ | sram_ctrl          |  RDEN, WREN             | sram_timer      |
  | input latches,     |------------------------>| replica bitline |
- | pulse latch        |<------------------------| 3-bit trim      |
+ | enable latches     |<------------------------| 3-bit trim      |
  +--+-----------+-----+  DONE                   +-------+---------+
     | A, A_N    | PRE_N, FOOT, WE, SARST, DIN           | SAE
  +--v---------+ |  +------------------------------------v--+
