@@ -129,9 +129,9 @@ Timing rebuild, first attempt (not adopted)
    reopened 7.91 ns after the edge. At sf_cold it gave 3.03 ns and 103.1 mV, at fs_hot
    2.33 ns and 172.9 mV, and on earlier commits of the attempt 2.88 ns and 179.7 mV at tt
    (9f19826) and 1.70 ns at ff_hot (77d0228). The control bench at ss_cold missed the
-   power-up row (758 mV, against 0.049 mV for the present control) and lost one read of
-   eight at code 7. Since it breaks a row that the present control meets, and the split
-   at ss_cold falls below 120 mV, we keep the present control. The causes found on the way
+   power-up row (758 mV, against 0.049 mV for the earlier control) and lost one read of
+   eight at code 7. Since it breaks a row that the earlier control meets, and the split
+   at ss_cold falls below 120 mV, we keep the earlier control. The causes found on the way
    were these:
 
    - The bitlines stayed low after every write at ss_cold, with PRE_N back 9.7 ns after
@@ -268,18 +268,18 @@ Timing rebuild, second attempt (not adopted)
    tree just before aac778b, with the replica bitline at 12.7 fF and trtol at its default,
    2026-12-24, beside up to eleven other runs) read back with 0 errors at both corners, with
    clock to Q 4.666 ns at ss_cold and 0.943 ns at ff_hot. Its power was 290.28 uW at ss_cold
-   and 456.09 uW at ff_hot, against 181.9 and 275.8 uW for the present control (the
+   and 456.09 uW at ff_hot, against 181.9 and 275.8 uW for the earlier control (the
    trapezoidal runs on commit 91dcd32 in the note on integration settings). Short runs of
    the column bench at tt and VDDL 0.72 V (``signoff sim`` with a 400 ns stop, on copies of
    the trees of aac778b and c669c20) drew 232 uA from VDDL over 200 to 400 ns against
-   103 uA for the present control. With the blocks on separate supplies (a 300 ns run on a
+   103 uA for the earlier control. With the blocks on separate supplies (a 300 ns run on a
    copy of aac778b's tree) the control drew 148 uA and the timer 72 uA over 100 to 300 ns, nearly all of it in the
    first 1.5 ns after the edge and around DONE, and nothing between accesses. The macro at
    tt on the tree of aac778b (trtol=10, the same day, beside the CI of commit 0faf113) read
    back with 0 errors and clock to Q 1.771 ns, and took 352.12 uW, over the 300 uW power
-   row, which the present control meets at 214.1 uW. Four output gates and one set gate on
+   row, which the earlier control meets at 214.1 uW. Four output gates and one set gate on
    each enable latch, in place of eight and three, took only 19 uA of it. We keep the
-   present control. The next attempt has to reach these timing figures with a fraction of
+   earlier control. The next attempt has to reach these timing figures with a fraction of
    the switched capacitance: smaller enable latches with a buffer on each line, a scaled
    copy of the SAE buffer and its load, and fewer and smaller gates on the slowly moving
    lines, each weighed on the column bench's VDDL current as well as its timing.
@@ -417,7 +417,10 @@ Timing rebuild, third attempt (adopted)
    and under the specification's 5 ns. The split at sf_cold at the default code stays under
    120 mV, as in the second attempt (110.42 mV): the NAND detector trips higher with fast
    PMOS, and the trim procedure, not built yet, picks the code per process. The whole
-   macro's figures come from the CI run named in the note on the CI's CPU time.
+   macro's figures come from the CI run of commit 30faf37 (note on the CI's CPU time): 0
+   errors at every corner and at tt with VDDL 0.65 V, clock to Q 1.815 ns at tt, 4.871 ns
+   at ss_cold and 0.976 ns at ff_hot, and 275.89 uW at tt, under the power row's 300 uW
+   (214.5 uW with the control before the rebuild, CI of 0faf113).
 
 Simulation
 ----------
@@ -479,7 +482,7 @@ CPU time of the whole CI (design review DR12)
    minutes allowed and would need about 160 minutes on two cores. Most of the saving against
    the run of 2e2b844 comes from the idle machine, since no study ran beside it.
 
-   ``.ci/run`` on a clean clone of commit 0faf113 (the present control, every bench with
+   ``.ci/run`` on a clean clone of commit 0faf113 (the earlier control, every bench with
    trapezoidal integration at 1e-4 and trtol=10), with an empty HOME, on 2026-12-24, took
    41 min 12 s of wall time and 289.9 min of user time (17,396 s, and 115 s of system time)
    on the machine's 8 cores (``nproc`` 8), and ended in SIGNOFF OPEN with exit 0 and 201
@@ -487,6 +490,16 @@ CPU time of the whole CI (design review DR12)
    The six macro runs took 2,010 to 2,345 s of wall time each, side by side, and the column
    bench 516 to 642 s a corner. The CI is still about 1.45 times the 200 CPU minutes allowed
    and would need about 145 minutes on two cores.
+
+   ``.ci/run`` on a clean clone of commit 30faf37 (the third timing rebuild), with an empty
+   HOME, on 2026-12-25, took 36 min 53 s of wall time and 277.6 min of user time (16,657 s,
+   and 102 s of system time) on the machine's 8 cores (``nproc`` 8), with nothing else
+   running, and ended in SIGNOFF OPEN on both configurations with exit 0 and 239 tests
+   passed. The six macro runs took 1,765 to 2,104 s of wall time each, side by side, the
+   column bench 404 to 454 s a corner and the control bench, now ten copies of the control
+   and timer, 136 to 168 s a corner. The rebuilt control has fewer devices than the one it
+   replaces, which more than pays for the larger control bench. The CI is still about 1.39
+   times the 200 CPU minutes allowed and would need about 139 minutes on two cores.
 
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,

@@ -138,8 +138,8 @@ built yet is named by its row in ``signoff/pending``.
        Of the settings tried only trapezoidal integration at 1e-4 meets the bounds at both
        (design notes, integration settings), and every bench now runs with it. The offset
        search lost two of its nine transients. A step-control study found trtol=10 within
-       the bounds, about 5% off the macro. The CI of 0faf113 took 290 CPU minutes and
-       41.2 minutes on 8 cores, still over 200 CPU minutes.
+       the bounds, about 5% off the macro. The CI of 30faf37 took 277.6 CPU minutes and
+       36.9 minutes on 8 cores, still over 200 CPU minutes.
      - ``ci_cpu_time`` in ``signoff/pending``; the CPU time of the CI run in the design notes
    * - DR20
      - Standby is 0.921 uA at ff_hot against 1 uA, and layout adds junctions and wire.
