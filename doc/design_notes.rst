@@ -347,8 +347,18 @@ Timing rebuild, third attempt (adopted)
 
    - With four sense enable NAND gates the whole column bench gave clock to Q 0.084 ns
      sooner at ss_cold than with three, and the split at the default code fell to
-     124.22 mV at ss_cold and 103.86 mV at sf_cold, against 129.92 and 108.93 mV. Three NAND gates and the x16 inverter for sarst_n stay; the control bench
-     then counts no missed read at any corner.
+     124.22 mV at ss_cold and 103.86 mV at sf_cold, against 129.92 and 108.93 mV. Three
+     NAND gates and the x16 inverter for sarst_n stay; the control bench then counts no
+     missed read at any corner.
+   - At the fast_wcs crossing (``make crossings`` on commit f0c866f, note on the crossings)
+     the write window was 0.319 ns, under the 0.4 ns row: worst-case wire slows the cell's
+     flip while the fast control brought FOOT back on one stage after DONE_N. FOOT now
+     returns three stages after DONE_N, through two inverters of DONE_N that no other gate
+     sees, and still one stage before the write wordline falls. On the column bench
+     (``signoff sim`` on the tree of commit f0c866f with that change, 2026-12-25) the write
+     window became 0.443 ns at fast_wcs, 2.497 ns at slow_bcs and 0.734 to 2.540 ns at the
+     five corners, with 0 errors and the other figures within 0.03 ns and 0.1 mV of the
+     table below, which was run before the change.
 
    The adopted circuit, run with ``signoff sim`` on the tree of this rebuild (column bench
    ``trim`` on the drawn column and control bench ``ctrl``, every corner, 2026-12-25, with

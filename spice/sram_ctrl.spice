@@ -129,13 +129,18 @@ xsr3 sr2 SARST VDDL VSS sram_inv16
 xsr4 sr2 SARST VDDL VSS sram_inv16
 
 * WRITE
-* FOOT comes back on one stage after DONE_N, while WWL is still high, so the new state
-* regenerates against a grounded latch before the wordline falls. WE falls one stage later,
-* from two x16 inverters as in the earlier control; four, from three NAND gates, drew
-* 2.4 uA more of VDDL on the column bench at tt and 0.72 V.
+* FOOT turns off one stage after WREN rises and comes back on three stages after DONE_N,
+* through two inverters of DONE_N that no other gate sees, while WWL is still high (four
+* stages after DONE_N), so the new state regenerates against a grounded latch before the
+* wordline falls. One stage after DONE_N left the write window 0.319 ns over the cell's
+* flip at the fast_wcs crossing, where worst-case wire slows the write. WE falls two
+* stages after DONE_N, from two x16 inverters as in the earlier control; four, from three
+* NAND gates, drew 2.4 uA more of VDDL on the column bench at tt and 0.72 V.
 xwn0 WREN DONE_N we_n VDDL VSS sram_nand2x4
 xwn1 WREN DONE_N we_n VDDL VSS sram_nand2x4
 xwd0 we_n WE VDDL VSS sram_inv16
 xwd1 we_n WE VDDL VSS sram_inv16
-xft WREN DONE_N FOOT VDDL VSS sram_nand2x4
+xfd1 DONE_N fd1 VDDL VSS sram_inv
+xfd2 fd1 done_nd VDDL VSS sram_inv4
+xft WREN done_nd FOOT VDDL VSS sram_nand2x4
 .ends sram_ctrl
