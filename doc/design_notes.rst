@@ -431,6 +431,9 @@ Timing rebuild, third attempt (adopted)
    errors at every corner and at tt with VDDL 0.65 V, clock to Q 1.815 ns at tt, 4.871 ns
    at ss_cold and 0.976 ns at ff_hot, and 275.89 uW at tt, under the power row's 300 uW
    (214.5 uW with the control before the rebuild, CI of 0faf113).
+   With FOOT's later return (commit 1295fe1, CI of that commit) the macro read back with
+   0 errors at every corner and at 0.65 V, with 276.64 uW at tt and clock to Q 4.865 ns at
+   ss_cold, and the column bench's write window was 0.734 ns at its smallest (ff_hot).
 
 Simulation
 ----------
@@ -510,6 +513,15 @@ CPU time of the whole CI (design review DR12)
    and timer, 136 to 168 s a corner. The rebuilt control has fewer devices than the one it
    replaces, which more than pays for the larger control bench. The CI is still about 1.39
    times the 200 CPU minutes allowed and would need about 139 minutes on two cores.
+
+   ``.ci/run`` on a clean clone of commit 1295fe1 (FOOT's return delayed by two inverters),
+   with an empty HOME, on 2026-12-25, took 41 min 43 s of wall time and 313.9 min of user
+   time (18,832 s, and 118 s of system time) on the same 8 cores, with nothing else of ours
+   running, and ended in SIGNOFF OPEN on both configurations with exit 0 and 239 tests
+   passed. Each bench took 6 to 22% longer than in the run of 30faf37 (macro runs 1,969 to
+   2,405 s, column bench 430 to 538 s, control bench 162 to 200 s), for a change of two
+   inverters, so the machine's speed varies by that much between runs. The best CI stays
+   the run of 30faf37.
 
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
@@ -833,6 +845,115 @@ Crossings of the five corners, run by ``make crossings`` and never by CI
    ``values.csv``, and the script now splits that field on commas too. The script also took
    the commit for its record after the run rather than before it, so the record counted
    these notes among the uncommitted changes. It now reads the commit first.
+
+Crossings after the third timing rebuild
+   ``make crossings CROSSING_JOBS=4`` on a clean clone of commit f0c866f (the third timing
+   rebuild, with the five timing-order rows added to the crossings), 2026-12-25, found one
+   miss: the write window at fast_wcs was 0.319 ns against at least 0.4 ns. It was mended in
+   commit 1295fe1 (design notes, third attempt), and the run below is ``make crossings
+   CROSSING_JOBS=4`` on a clean clone of that commit, the same day, after its CI: 13.2 minutes
+   of wall time and 48.2 CPU minutes, with the drawn, extracted column.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - slow_cold
+        - fast_hot_low
+        - slow_bcs
+        - fast_wcs
+      * - hold_snm_mean (mV)
+        - at least 40
+        - 327.48
+        - 278.85
+        - 327.48
+        - 325.61
+      * - sa_offset_sigma, 5 samples (mV)
+        - at most 10
+        - 6.32
+        - 6.92
+        - 6.32
+        - 7.02
+      * - standby (uA)
+        - at most 1
+        - 0.00027
+        - 0.821
+        - 0.00027
+        - 0.920
+      * - array_standby, drawn array (uA)
+        - at most 1
+        - 0.000077
+        - 0.414
+        - 0.000077
+        - 0.462
+      * - ctrl_powerup (mV)
+        - at most 50
+        - 0.408
+        - 0.181
+        - 0.413
+        - 0.180
+      * - lc_hold (mV), lc_hold_flips
+        - at most 50, 0
+        - 0.0097, 0
+        - 0.028, 0
+        - 0.035, 0
+        - 0.011, 0
+      * - readback_0v72_default (bits)
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - clk_to_q_default (ns)
+        - at most 5
+        - 4.739
+        - 1.589
+        - 4.682
+        - 0.966
+      * - split_default (mV)
+        - at least 120
+        - 129.82
+        - 139.68
+        - 130.53
+        - 178.35
+      * - sae_every_read (reads)
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - replica_wordline (ns)
+        - at most 0.1
+        - 0.023
+        - 0.0003
+        - 0.006
+        - 0.002
+      * - precharge_after_wordline (ns)
+        - at least 0
+        - 0.905
+        - 0.237
+        - 0.937
+        - 0.129
+      * - latch_reopen (ns)
+        - at most 7
+        - 6.545
+        - 3.381
+        - 6.482
+        - 3.232
+      * - write_window (ns)
+        - at least 0.4
+        - 2.540
+        - 0.734
+        - 2.497
+        - 0.443 (0.319 on f0c866f)
+
+   No block stopped working and every row is met at every crossing. Clock to Q at the default
+   code now stays under 5 ns at both slow crossings (6.848 and 6.741 ns with the earlier
+   control). The hold, standby and array figures equal those of the run of dd8bdb9. The
+   offset at fast_wcs (7.02 against 7.06 mV) and the level converter hold (0.0097 to
+   0.035 mV against 0.000011 to 0.0063 mV, all far inside the row) moved since that run,
+   which used gear integration; the cause was not studied.
 
 Measurements
 ------------

@@ -49,7 +49,7 @@ ss_cold (design notes, integration settings), so the larger changes below are th
 hold no column (hold, offset, control, level converter) are schematic in both runs. The
 macro rows come from the whole macro at the default trim code, the column rows from the
 column bench (critical column 15 with the load of the other 15) at VDDL 0.72 V. The column
-"Rebuilt control" is from the run of commit 30faf37, after the third timing rebuild of the
+"Rebuilt control" is from the run of commit 1295fe1, after the third timing rebuild of the
 control and timer (design notes, timing rebuild, third attempt), with the extracted column,
 trapezoidal integration at 1e-4 and trtol=10; its changes against the extracted column are
 the control's, not the layout's.
@@ -58,22 +58,22 @@ the control's, not the layout's.
 |---|---|---|---|---|---|---|
 | bit errors at tt, 100 MHz (function_typical) | 0 | 0 | 0 | none | 0 | macro bench, tt |
 | bit errors at every corner (function_corners) | 0 | 0 at all five corners | 0 at all five corners | none | 0 at all five corners | macro bench, every corner |
-| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.44 ns (1.26 ns ff_hot to 6.97 ns ss_cold) | 2.442 ns (1.269 ns ff_hot to 6.981 ns ss_cold) | under 1% | 1.815 ns (0.976 ns ff_hot to 4.871 ns ss_cold) | macro bench, tt (every corner) |
-| bit errors at tt, VDDL 0.65 V (function_0v65, stretch) | 0 | 0, clock to Q 5.71 ns | 0, clock to Q 5.715 ns | none | 0, clock to Q 4.084 ns | macro bench, tt at 0.65 V |
-| power at tt, alternating read and write | 300 uW | 206.9 uW | 214.1 uW | +7.2 uW | 275.9 uW | macro bench, tt |
+| clock to Q at tt (clk_to_q_typical) | 5 ns | 2.44 ns (1.26 ns ff_hot to 6.97 ns ss_cold) | 2.442 ns (1.269 ns ff_hot to 6.981 ns ss_cold) | under 1% | 1.815 ns (0.976 ns ff_hot to 4.865 ns ss_cold) | macro bench, tt (every corner) |
+| bit errors at tt, VDDL 0.65 V (function_0v65, stretch) | 0 | 0, clock to Q 5.71 ns | 0, clock to Q 5.715 ns | none | 0, clock to Q 4.085 ns | macro bench, tt at 0.65 V |
+| power at tt, alternating read and write | 300 uW | 206.9 uW | 214.1 uW | +7.2 uW | 276.6 uW | macro bench, tt |
 | clock to Q at 0.72 V, default code (stretch) | 5 ns | 6.840 ns at ss_cold, over the limit; 2.045 to 4.262 ns elsewhere | 6.843 ns at ss_cold, over the limit; 2.053 to 4.264 ns elsewhere | under 0.4% | 4.739 ns at ss_cold; 1.521 to 3.048 ns elsewhere | column bench, every corner |
 | bitline split at 0.72 V, default code (stretch) | 120 mV | 201.0 mV (sf_cold) to 302.0 mV (fs_hot) | 166.1 mV (sf_cold) to 240.1 mV (fs_hot) | -35 to -62 mV | 108.9 mV (sf_cold, under the limit) to 169.3 mV (fs_hot) | column bench, every corner |
 | read back at 0.72 V, default code | 0 | 0 at every corner | 0 at every corner | none | 0 at every corner | column bench, every corner |
 | array and periphery standby current at ff_hot | 1 uA | 0.921 uA | 0.920 uA | -0.001 uA | 0.920 uA | standby bench, ff_hot |
 | hold margin at 0.72 V, mean and sigma of 200 samples | mean - 6 sigma >= 40 mV | lowest mean 270.0 mV (ff_hot), largest sigma 8.39 mV (fs_hot): 219.7 mV | schematic only: 219.7 mV | none | 219.7 mV | hold bench, every corner |
 | sense amplifier offset sigma, 200 samples | 10 mV | 5.13 to 5.40 mV (run of 2e2b844, 7-step search) | schematic only: 5.15 to 5.42 mV | within 0.03 mV | largest 5.42 mV | sa_offset bench, every corner |
-| precharge one period after power-up, either pulse latch state | 50 mV | 0.049 mV | schematic only: 0.049 mV | none | 0.409 mV from all eight latch states | ctrl bench, every corner |
+| precharge one period after power-up, either pulse latch state | 50 mV | 0.049 mV | schematic only: 0.049 mV | none | 0.408 mV from all eight latch states | ctrl bench, every corner |
 | level converter hold, sf, 85 C, VDD 1.32 V | 50 mV, 0 flips | 0.0024 mV, 0 flips | schematic only: 0.0080 mV, 0 flips | +0.0056 mV, integration only | 0.019 mV, 0 flips | lc_hold bench |
 | SAE in every read at codes 0 and 7, DONE after it (sae_every_read) | 0 missed | not built | not built | | 0, DONE at least 0.10 ns after SAE | ctrl bench, every corner |
-| replica wordline against the real one (replica_wordline) | 0.1 ns | not built | not built | | 0.025 ns at most | column bench, every corner |
+| replica wordline against the real one (replica_wordline) | 0.1 ns | not built | not built | | 0.023 ns at most | column bench, every corner |
 | wordlines and WE low to precharge on (precharge_after_wordline) | at least 0 | not built | not built | | 0.237 ns at least | column bench, every corner |
-| input latches open after the edge (latch_reopen) | 7 ns | not built | not built | | 6.575 ns at most (ss_cold) | column bench, every corner |
-| write window over the cell's flip (write_window) | 0.4 ns | not built | not built | | 0.518 ns at least (ff_hot) | column bench, every corner |
+| input latches open after the edge (latch_reopen) | 7 ns | not built | not built | | 6.545 ns at most (ss_cold) | column bench, every corner |
+| write window over the cell's flip (write_window) | 0.4 ns | not built | not built | | 0.734 ns at least (ff_hot) | column bench, every corner |
 
 The split falls with the layout because the drawn bitline carries 22.45 fF of wire where the
 schematic had 10.3 fF; the rebuilt timer's replica bitline carries the drawn wire too. The
@@ -100,14 +100,16 @@ bitlines of neighbouring columns. The picked-code rows, the model, the march eng
 flow are not built yet.
 
 The CI run of commit 30faf37 took 36 min 53 s of wall time and 277.6 min of user time
-(16,657 s) on a machine with 8 cores (`nproc`), over the 200 CPU minutes and the 35 minutes
-allowed, so on two cores it would take about 139 minutes. This is listed as `ci_cpu_time`
-in `signoff/pending`.
+(16,657 s) on a machine with 8 cores (`nproc`), and the run of commit 1295fe1, whose change
+is two inverters, 41 min 43 s and 313.9 min (18,832 s) on the same machine, with each bench
+6 to 22% slower. Both are over the 200 CPU minutes and the 35 minutes allowed, so on two
+cores the CI would take about 140 to 160 minutes. This is listed as `ci_cpu_time` in
+`signoff/pending`.
 
 Two earlier rebuilds of the control and timer are kept in the history without being
 adopted (design notes, timing rebuild). The second met every timing-order row but raised
 the macro's power at tt to 352 uW, over the power limit; the third reaches the same rows at
-275.9 uW.
+276.6 uW.
 
 Rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
