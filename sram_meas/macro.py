@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from sram_meas.pattern import read_pattern
-from sram_meas.wave import crossings, read_wave, rising_crossings
+from sram_meas.wave import crossings, read_wave, rising_crossings, within
 
 SAMPLE_BEFORE_EDGE = 0.2e-9
 EDGE_SPREAD_LIMIT = 1e-9    # clock edges in the run against the pattern, after the common delay
@@ -36,10 +36,6 @@ def cycle_windows(wave, cycles, vddh):
     return edges, ends
 
 
-def _crossings_in(times, start, end):
-    return times[np.searchsorted(times, start):np.searchsorted(times, end)]
-
-
 def _q_crossings(wave, vddh, bits):
     return {bit: crossings(wave["time"], wave[q_name(bit)], vddh / 2)[0] for bit in bits}
 
@@ -59,7 +55,7 @@ def errors(wave, cycles, vddh, bits):
         if not started:
             continue
         for bit in bits:
-            passes = len(_crossings_in(q_crossings[bit], start, end))
+            passes = len(within(q_crossings[bit], start, end))
             if not cycle.is_read:
                 count += passes > 0
             elif cycle.expected is not None:
@@ -78,7 +74,7 @@ def clk_to_q_ns(wave, cycles, vddh, bits):
         if not cycle.is_read:
             continue
         for bit in bits:
-            passes = _crossings_in(q_crossings[bit], start, end)
+            passes = within(q_crossings[bit], start, end)
             if len(passes):
                 delays.append(passes[-1] - start)
     if not delays:

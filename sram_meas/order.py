@@ -5,25 +5,20 @@ import numpy as np
 
 from sram_meas.macro import cycle_windows, supply
 from sram_meas.pattern import read_pattern
-from sram_meas.wave import crossings, read_wave
+from sram_meas.wave import crossings, read_wave, rising_crossings, within
 
 COLUMNS = ["clk", "rwl", "rwlr", "wwl", "we", "pre_n", "en"]
 WRITE_COLUMNS = ["clk", "foot"] + [f"cell{row}" for row in range(16)]
 BIT = 15
 
 
-def _inside(times, start, end):
-    return times[(times >= start) & (times < end)]
-
-
 def _rising(wave, name, threshold, start, end):
-    at, direction = crossings(wave["time"], wave[name], threshold)
-    return _inside(at[direction > 0], start, end)
+    return within(rising_crossings(wave["time"], wave[name], threshold), start, end)
 
 
 def _falling(wave, name, threshold, start, end):
     at, direction = crossings(wave["time"], wave[name], threshold)
-    return _inside(at[direction < 0], start, end)
+    return within(at[direction < 0], start, end)
 
 
 def replica_skew_ns(wave, cycles, vddh, vddl):
@@ -96,7 +91,7 @@ def write_margin_ns(wave, cycles, vddh, vddl):
         if np.sign(before) == target:
             continue
         at, direction = crossings(wave["time"], cell, 0.0)
-        flips = _inside(at[direction == target], start, end)
+        flips = within(at[direction == target], start, end)
         if not len(flips):
             raise ValueError(f"cycle {cycle.index} writes row {cycle.addr} and the cell does not flip")
         foot = _rising(wave, "foot", vddl / 2, start, end)

@@ -79,3 +79,8 @@ def crossings(time, value, threshold):
 def rising_crossings(time, value, threshold):
     at, direction = crossings(time, value, threshold)
     return at[direction > 0]
+
+
+def within(times, start, end):
+    """The sorted times that fall in [start, end)."""
+    return times[np.searchsorted(times, start):np.searchsorted(times, end)]
