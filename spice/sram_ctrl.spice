@@ -2,6 +2,10 @@
 + AL0 AL1 AL2 AL3 AN0 AN1 AN2 AN3 EN ENB
 + RDEN WREN PRE_N FOOT WE SARST VDDL VSS
 
+* The currents and times quoted in these comments come from the runs named in the design
+* notes (timing rebuild, second and third attempts), on copies of the column and control
+* benches; the figures of the adopted circuit come from its CI runs named there.
+
 * LATCH ENABLE
 * Open only while CLK is low and RDEN, WREN and WE are low at the far ends of their lines.
 * With its enable low no wordline driver can rise, so the next address may pass the

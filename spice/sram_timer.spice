@@ -1,5 +1,9 @@
 .subckt sram_timer RDEN WREN PRE_N SARST TRIM0 TRIM1 TRIM2 RWLR SAE DONE_N VDDL VSS
 
+* The currents and times quoted in these comments come from the runs named in the design
+* notes (timing rebuild, second and third attempts), on copies of the column and control
+* benches; the figures of the adopted circuit come from its CI runs named there.
+
 * REPLICA WORDLINE
 * The wordline driver with a NOR of RDEN and WREN in place of its NAND, at the far ends of
 * both lines: it rises with the real read wordline in a read and with the write wordline in
