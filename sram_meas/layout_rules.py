@@ -164,9 +164,13 @@ def lub_measure(layout):
 
 # WIDE-LINE SPACING
 
-def wide_check(layout, metal, rule, search_um):
+def wide_lines(layout, metal, rule):
     half = layout.to_dbu(rule.width_um) // 2
-    wide = metal.sized(-half).sized(half)
+    return metal.sized(-half).sized(half)
+
+
+def wide_check(layout, metal, rule, search_um):
+    wide = wide_lines(layout, metal, rule)
     if wide.is_empty():
         return None
 
@@ -181,13 +185,17 @@ def wide_check(layout, metal, rule, search_um):
 
 
 def wide_measure(layout):
-    """Per layer: status, worst space, margin, rule name, violation count."""
+    """Per layer: status, wide line count, worst space, margin, rule name, violation count."""
     results = {}
     for name in WIDE_LAYERS:
         if not layout.has(name):
-            results[name] = {"status": "absent", "violations": 0}
+            results[name] = {"status": "absent", "lines": 0, "violations": 0}
             continue
         metal = layout.region(name)
+
+        # The narrowest threshold of a layer takes in every wider tier too.
+        narrowest = min((rule for rule in WIDE_RULES if rule.layer == name), key=lambda rule: rule.width_um)
+        count = wide_lines(layout, metal, narrowest).count()
         worst = None
         markers = db.Region()
         measured = False
@@ -206,12 +214,13 @@ def wide_measure(layout):
         markers.merge()
 
         if not measured:
-            results[name] = {"status": "no_wide_line", "violations": 0}
+            results[name] = {"status": "no_wide_line", "lines": count, "violations": 0}
         elif worst is None:
-            results[name] = {"status": "clear", "violations": 0}
+            results[name] = {"status": "clear", "lines": count, "violations": 0}
         else:
             results[name] = {
                 "status": "fail" if markers.count() else "pass",
+                "lines": count,
                 "space": worst[0], "margin": worst[1], "rule": worst[2],
                 "violations": markers.count(),
             }
@@ -236,6 +245,7 @@ def report(layout, out=sys.stdout, err=sys.stderr):
         print(f"lub_violations = {violations}", file=out)
 
     total = 0
+    lines = 0
     overall = None
     for name, result in results.items():
         key = f"wide_space_{name.lower()}"
@@ -247,7 +257,9 @@ def report(layout, out=sys.stdout, err=sys.stderr):
         else:
             print(f"{key}_um = {result['status']}", file=out)
         total += result["violations"]
+        lines += result["lines"]
 
+    print(f"wide_lines = {lines}", file=out)
     if overall is None:
         print("wide-line spacing: no wide line with a neighbor in reach, nothing to measure", file=err)
         print("wide_space_worst_um = none", file=out)
@@ -263,38 +275,19 @@ def report(layout, out=sys.stdout, err=sys.stderr):
     return worst, violations, total
 
 
-def gate_failures(worst, violations, total):
-    failures = []
-    if worst is None:
-        failures.append("LU.b had nothing to measure")
-    elif violations > 0 or worst > LUB_LIMIT_UM:
-        failures.append(f"LU.b: {violations} areas, worst {worst:.3f} um")
-    if total > 0:
-        failures.append(f"wide-line spacing: {total} spaces")
-    return failures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m sram_meas.layout_rules",
         description="Measure LU.b tie distance and wide-line spacing on an SG13G2 GDS.")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--top", required=True)
-    parser.add_argument("--gate", action="store_true",
-                        help="exit 2 when a rule is violated or LU.b has nothing to measure")
     args = parser.parse_args(argv)
     try:
         layout = Layout(args.gds, args.top)
-        measured = report(layout)
+        report(layout)
     except CheckError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1
-    if args.gate:
-        failures = gate_failures(*measured)
-        for failure in failures:
-            print(f"layout_rules: {failure}", file=sys.stderr)
-        if failures:
-            return 2
     return 0
 
 

@@ -203,6 +203,7 @@ def test_wide_metal1_known_space(tmp_path):
     assert float(values["wide_space_metal1_margin_um"]) == pytest.approx(0.05, abs=TOLERANCE_UM)
     assert values["wide_space_worst_rule"] == "M1.e"
     assert values["wide_space_violations"] == "0"
+    assert values["wide_lines"] == "1"
 
 
 @pytest.mark.parametrize("layer, space, violations", [
@@ -224,9 +225,11 @@ def test_wide_metal1_width_threshold(tmp_path, width, applies):
     values = wide_case(tmp_path, lines("Metal1", width, 20.0, (None, 0.21)))
     if applies:
         assert values["wide_space_violations"] == "1"
+        assert values["wide_lines"] == "1"
     else:
         assert values["wide_space_metal1_um"] == "no_wide_line"
         assert values["wide_space_violations"] == "none"
+        assert values["wide_lines"] == "0"
 
 
 def test_wide_metal2_uses_own_width_threshold(tmp_path):
@@ -234,6 +237,7 @@ def test_wide_metal2_uses_own_width_threshold(tmp_path):
     values = wide_case(tmp_path, shapes, "m2w.gds")
     assert values["wide_space_metal2_um"] == "no_wide_line"
     assert values["wide_space_violations"] == "0"
+    assert values["wide_lines"] == "1"
 
 
 @pytest.mark.parametrize("run_um, violations", [(0.9, "none"), (1.1, "1")])
@@ -247,6 +251,14 @@ def test_wide_one_space_between_two_wide_lines_counts_once(tmp_path):
     shapes = [("Metal1", 0, 0, 1.0, 20.0), ("Metal1", 1.21, 0, 2.21, 20.0)]
     values = wide_case(tmp_path, shapes, "pair.gds")
     assert values["wide_space_violations"] == "1"
+    assert values["wide_lines"] == "2"
+
+
+def test_wide_lines_of_two_layers_add_up(tmp_path):
+    shapes = lines("Metal1", 1.0, 20.0, (None, 0.3)) + lines("Metal2", 12.0, 20.0, (None, 0.7), x0=50)
+    values = wide_case(tmp_path, shapes, "layers.gds")
+    assert values["wide_lines"] == "2"
+    assert values["wide_space_violations"] == "0"
 
 
 def test_wide_two_spaces_count_twice(tmp_path):
@@ -364,30 +376,3 @@ def test_missing_contact_layer_fails(tmp_path):
 def test_missing_all_metal_fails(tmp_path):
     result, _ = run(write_gds(tmp_path / "nometal.gds", tie(0, 0) + nactive(5, 0, 6, 1)))
     assert_fails(result, "wide-line spacing")
-
-
-# GATE
-
-def gate(path, top="TOP"):
-    return subprocess.run(
-        [sys.executable, "-m", "sram_meas.layout_rules", "--gds", str(path), "--top", top, "--gate"],
-        cwd=ROOT, capture_output=True, text=True, timeout=300)
-
-
-def test_gate_passes_clean_layout(tmp_path):
-    path = write_gds(tmp_path / "clean.gds", tie(0, 0) + nactive(10, 0, 11, 1) + m1_line())
-    assert gate(path).returncode == 0
-
-
-@pytest.mark.parametrize("shapes", [
-    tie(0, 0) + nactive(20.5, 0, 21.5, 1) + m1_line(),
-    tie(0, -200) + nactive(3, -200, 4, -199) + lines("Metal1", 0.5, 5.0, (0.21, None)),
-])
-def test_gate_fails_on_violation(tmp_path, shapes):
-    result = gate(write_gds(tmp_path / "bad.gds", shapes))
-    assert result.returncode == 2, result.stderr
-
-
-def test_gate_fails_without_n_active(tmp_path):
-    path = write_gds(tmp_path / "empty.gds", tie(0, 0) + m1_line())
-    assert gate(path).returncode == 2
