@@ -360,6 +360,20 @@ Timing rebuild, third attempt (adopted)
      five corners, with 0 errors and the other figures within 0.03 ns and 0.1 mV of the
      table below, which was run before the change.
 
+   Other sizes tried, each on the column bench's VDDL probe at tt and 0.72 V or on the
+   short run at ss_cold above, that the netlists no longer describe:
+
+   - Latch enable: a chain of five stages from the last low reopened the latches 7.5 to
+     8 ns after the edge at ss_cold, and two ENB NAND gates in place of three 0.1 ns later.
+     Three NOR gates, three NAND gates and two inverters drew 18 uA against 15 uA now.
+   - Precharge: a chain of four stages from the last low took 2 ns at ss_cold. Eight NAND3
+     gates with three idle gates drew 23 uA against 16 uA now.
+   - SARST: four x16 inverters on the line drew 4 uA more than two.
+   - WE: four x16 inverters from three NAND gates drew 2.4 uA more than two from two.
+   - Enable latches: four output gates set the line 0.14 ns later at ss_cold than six.
+   - Sense enable copy: enabled from SARST, which is released 2.2 ns after RDEN at ss_cold,
+     it fired DONE before SAE at code 0, so WREN enables it now.
+
    The adopted circuit, run with ``signoff sim`` on the tree of this rebuild (column bench
    ``trim`` on the drawn column and control bench ``ctrl``, every corner, 2026-12-25, with
    up to eleven runs sharing the 8 cores), drew 154.4 uA on the probe at tt:
