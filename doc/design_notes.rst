@@ -449,6 +449,25 @@ Timing rebuild, third attempt (adopted)
    0 errors at every corner and at 0.65 V, with 276.64 uW at tt and clock to Q 4.865 ns at
    ss_cold, and the column bench's write window was 0.734 ns at its smallest (ff_hot).
 
+Trim model
+----------
+
+Timer delay by code (design review DR30)
+   On the column bench at ss_cold (runs at codes 0, 4 and 7 on the tree of commit 5df8ad1,
+   read for the design review), codes 0, 4 and 7 raise SAE 3.60 to 3.67, 3.69 to 3.72 and
+   4.19 to 4.28 ns after the edge, with splits of 123.5, 129.9 and 136.5 mV and clock to Q
+   4.648, 4.739 and 5.229 ns. Codes 0 to 4 move SAE by only 0.07 ns and codes 4 to 7 by
+   0.5 ns. The replica with 21 stacks crosses the detector's threshold, near 0.15 V, in
+   about 0.2 ns, so the time from RWL to SAE is mostly the detector's slow trip and the SAE
+   buffer, which follow the gates rather than the cell current.
+
+   The model will therefore take the timer delay of every code from a timer simulation at
+   that code, at the corner being run, and never interpolate between codes. The datasheet's
+   trim table will show the delay against the code. Where the picked code misses clock to Q
+   or the split, the timer is to be changed so that the replica discharge is most of the
+   delay (fewer stacks against a detector nearer VDDL/2), which is what lets it track the
+   cell.
+
 Simulation
 ----------
 
