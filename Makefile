@@ -64,11 +64,27 @@ signoff: all
 check: all test layout-rules signoff
 
 # CROSSINGS
-# Outside CI. The column bench takes about 11 CPU minutes a crossing, SKIP=trim leaves it out.
+# Outside CI. Each record keeps signoff's own output and its spec table. A missed row stays in the
+# record without stopping make, but a run that signoff cannot finish stops it.
+CROSSING_CONFIGS ?= crossings/sram16x16_crossings.toml crossings/sram_array_crossings.toml
 CROSSING_JOBS ?= 2
-SKIP ?=
+CROSSING_OUT := build/crossings
+
 crossings: all
-	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS) $(if $(SKIP),--skip $(SKIP))
+	mkdir -p $(CROSSING_OUT)
+	for config in $(CROSSING_CONFIGS); do \
+	  out=$(CROSSING_OUT)/$$(basename $$config .toml); \
+	  rm -f $$out.txt $$out.status; \
+	  command="signoff run -v -j $(CROSSING_JOBS) --out $$out $$config"; \
+	  { echo "$$command"; echo "commit $$(git describe --always --dirty), started $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+	    $$command 2>&1; echo $$? > $$out.status; } | tee $$out.txt; \
+	  case "$$(cat $$out.status) $$(tail -n 1 $$out.txt)" in \
+	    "0 SIGNOFF PASS"*|"0 SIGNOFF OPEN"*|"1 SIGNOFF FAIL"*) ;; \
+	    *) echo "crossings: signoff could not finish $$config" >&2; exit 1 ;; \
+	  esac; \
+	  test -s $$out/report.json && test -s $$out/spec/table.md || { echo "crossings: no report from $$config" >&2; exit 1; }; \
+	  { echo; cat $$out/spec/table.md; echo; echo "finished $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee -a $$out.txt; \
+	done
 
 clean:
 	rm -rf build

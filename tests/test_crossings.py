@@ -5,9 +5,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PAIRS = [
-    ("signoff/sram16x16.toml", "signoff/sram16x16_crossings.toml"),
-    ("signoff/sram_array.toml", "signoff/sram_array_crossings.toml"),
+    ("signoff/sram16x16.toml", "crossings/sram16x16_crossings.toml"),
+    ("signoff/sram_array.toml", "crossings/sram_array_crossings.toml"),
 ]
+BOUND_KEYS = ["min", "max", "stretch", "unit", "at", "samples", "statistic"]
 
 
 def load(name):
@@ -15,38 +16,64 @@ def load(name):
         return tomllib.load(handle)
 
 
+def specification_rows(main):
+    """Rows of the locked limits and the project rows of the main configuration, by name."""
+    rows = {}
+    for config in (load(main["include"]), main):
+        for row in config.get("spec", []):
+            assert row["name"] not in rows
+            rows[row["name"]] = row
+    return rows
+
+
+def bounds(row):
+    found = {key: row.get(key) for key in BOUND_KEYS}
+    found["stretch"] = bool(found["stretch"])
+    return found
+
+
 @pytest.mark.parametrize("main, crossing", PAIRS)
 def test_crossings_run_the_signed_off_circuit(main, crossing):
     main, crossing = load(main), load(crossing)
+    assert "include" not in crossing
     assert crossing["library"] == main["library"]
+    assert crossing.get("cell") == main.get("cell")
     assert crossing["spice"] == main["spice"]
     benches = {bench["name"]: bench for bench in main["bench"]}
+    assert crossing["bench"]
     for bench in crossing["bench"]:
         assert bench == benches[bench["name"]]
 
 
 @pytest.mark.parametrize("main, crossing", PAIRS)
-def test_crossing_rows_are_specification_rows(main, crossing):
-    names = {row["name"] for row in load(main).get("spec", [])}
-    names |= {row["name"] for row in load(main.replace(".toml", ".limits.toml"))["spec"]}
-    for row in load(crossing)["spec"]:
-        assert row["name"] in names
-        assert "min" not in row and "max" not in row
+def test_crossing_rows_carry_the_specification_bounds(main, crossing):
+    rows = specification_rows(load(main))
+    crossing = load(crossing)
+    assert crossing["spec"]
+    for row in crossing["spec"]:
+        assert row["name"] in rows, row["name"]
+        reference = rows[row["name"]]
+        assert row["figure"] == reference["figure"]
+        assert "min" in row or "max" in row, row["name"]
+        assert bounds(row) == bounds(reference), row["name"]
 
 
-def test_values_of_sampled_rows_keep_their_crossing(tmp_path):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
-    crossings = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(crossings)
-    values = tmp_path / "values.csv"
-    values.write_text(
-        "row,where,value,unit,netlist\n"
-        "hold_snm_mean,slow_cold,327.48,,schematic\n"
-        'sa_offset_sigma,"fast_wcs, sigma of 5 samples",7.06,,schematic\n'
-        "readback_0v72_default,slow_bcs vdd=0.72,0,,schematic\n"
-    )
-    read = crossings.read_values(values)
-    assert read[("hold_snm_mean", "slow_cold")] == "327.48"
-    assert read[("sa_offset_sigma", "fast_wcs")] == "7.06"
-    assert read[("readback_0v72_default", "slow_bcs")] == "0"
+@pytest.mark.parametrize("main, crossing", PAIRS)
+def test_crossing_rows_run_at_crossings_only(main, crossing):
+    crossing = load(crossing)
+    corners = [corner["name"] for corner in crossing["corner"]]
+    crossings = [name for name in corners if name != "tt"]
+    assert len(crossings) == 4
+    for row in crossing["spec"]:
+        # A sampled row without corners runs at the typical corner alone.
+        default = None if row.get("samples") else corners
+        assert row.get("corners", default) == crossings, row["name"]
+
+
+def test_bounds_differ_when_one_key_differs():
+    row = {"name": "split_default", "min": 120, "unit": "mV", "at": {"vdd": 0.72}, "stretch": True}
+    assert bounds(row) == bounds(dict(row))
+    assert bounds(row) != bounds({**row, "min": 60})
+    assert bounds(row) != bounds({**row, "at": {"vdd": 0.80}})
+    assert bounds(row) != bounds({key: value for key, value in row.items() if key != "stretch"})
+    assert bounds(row) != bounds({**row, "max": 120})
