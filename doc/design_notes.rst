@@ -763,6 +763,38 @@ Rule script as a sign-off bench
 Crossings
 ---------
 
+Crossing rows without bounds
+   The crossing configurations sat in ``signoff/`` beside the signed-off ones, but CI did not
+   run them, and their rows carried no bounds. The script ``scripts/crossings.py`` ran
+   ``signoff sim`` and judged each figure against the specification's row of the same name,
+   so project code decided what the sign-off command should. The configurations now sit in
+   ``crossings/``. Each row carries the bound, unit, ``at``, samples and statistic of the
+   locked row or project row of the same name, and ``tests/test_crossings.py`` holds them
+   equal, with the benches, cells and SPICE options of the main configurations. The script
+   is removed.
+
+   ``make crossings`` runs ``signoff run -v`` on each configuration (``-j`` from
+   ``CROSSING_JOBS``, 2 by default) and writes signoff's output, its spec table, the commit
+   and the times to ``build/crossings/NAME.txt`` and to the terminal. No crossing row is in
+   ``signoff/pending``, so a missed row ends in SIGNOFF FAIL. The record keeps it and make
+   goes on. A run that signoff cannot finish (SIGNOFF ERROR, any other exit status, or a
+   missing ``report.json`` or spec table) stops make. The lock check passes on these
+   configurations with a note that they include no locked limits.
+
+   The bounds change what runs, so the tables below are not comparable row by row with a
+   run of the new target:
+
+   - The column-bench rows carry VDDL 0.72 V, so fast_wcs runs them at 0.72 V rather than at
+     its own 0.88 V.
+   - The level converter rows run at 85 C and VDD 1.32 V at every crossing.
+   - The hold margin and offset rows run 200 samples at each crossing, where the script ran
+     the hold bench once without mismatch and the offset bench with 5 samples. They name the
+     four crossings, because a sampled row without corners runs at tt alone. At about 623
+     CPU seconds a corner for 200 offset samples (note on the CPU time of the offset bench), the
+     offset rows alone add about 40 CPU minutes.
+   - The array configuration keeps the tt corner that an analog configuration needs, and its
+     row names the four crossings, so tt is not run.
+
 Crossings of the five corners, run by ``make crossings`` and never by CI
    Each block's shortest bench runs once at four crossings: ``slow_cold`` (ss, -20 C, VDDL
    0.72 V, VDD 1.32 V, worst-case passives), ``fast_hot_low`` (ff, 85 C, VDDL 0.72 V, VDD
@@ -772,6 +804,8 @@ Crossings of the five corners, run by ``make crossings`` and never by CI
    uncommitted change was to these notes, with gear integration at 1e-4 (before the change
    to trapezoidal integration). It took 24.3 minutes of wall time and 49 CPU minutes, with
    the drawn, extracted column in the column and standby benches.
+   The rows had no bounds then, and the earlier script judged each figure against the limit
+   shown (note on crossing rows without bounds).
 
    .. list-table::
       :header-rows: 1
@@ -853,6 +887,7 @@ Crossings after the third timing rebuild
    commit 1295fe1 (design notes, third attempt), and the run below is ``make crossings
    CROSSING_JOBS=4`` on a clean clone of that commit, the same day, after its CI: 13.2 minutes
    of wall time and 48.2 CPU minutes, with the drawn, extracted column.
+   As in the run of dd8bdb9, the earlier script judged the figures below.
 
    .. list-table::
       :header-rows: 1

@@ -156,4 +156,5 @@ judges every row of `signoff/sram16x16.toml` and `signoff/sram_array.toml` at ev
 | `tests/` | pytest tests of the measurements and generators; `tests/cases/` holds decks written here |
 | `layout/` | the Magic script that draws the cell, the column and the array, and the plot script |
 | `signoff/` | the configurations, the locked limits and the pending list |
+| `crossings/` | the configurations of the corner crossings, which `make crossings` runs through `signoff run` outside CI |
 | `doc/` | design notes and the design review table |
