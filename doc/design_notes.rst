@@ -801,10 +801,9 @@ Crossing rows without bounds
    run them, and their rows carried no bounds. The script ``scripts/crossings.py`` ran
    ``signoff sim`` and judged each figure against the specification's row of the same name,
    so project code decided what the sign-off command should. The configurations now sit in
-   ``crossings/``. Each row carries the bound, unit, ``at``, samples and statistic of the
-   locked row or project row of the same name, and ``tests/test_crossings.py`` holds them
-   equal, with the benches, cells and SPICE options of the main configurations. The script
-   is removed.
+   ``crossings/``. Each row carries the bound, unit and statistic of the locked row or
+   project row of the same name, and ``tests/test_crossings.py`` holds them equal, with the
+   benches, cells and SPICE options of the main configurations. The script is removed.
 
    ``make crossings`` runs ``signoff run -v`` on each configuration (``-j`` from
    ``CROSSING_JOBS``, 2 by default) and writes signoff's output, its spec table, the commit
@@ -814,19 +813,13 @@ Crossing rows without bounds
    missing ``report.json`` or spec table) stops make. The lock check passes on these
    configurations with a note that they include no locked limits.
 
-   The bounds change what runs, so the tables below are not comparable row by row with a
-   run of the new target:
-
-   - The column-bench rows carry VDDL 0.72 V, so fast_wcs runs them at 0.72 V rather than at
-     its own 0.88 V.
-   - The level converter rows run at 85 C and VDD 1.32 V at every crossing.
-   - The hold margin and offset rows run 200 samples at each crossing, where the script ran
-     the hold bench once without mismatch and the offset bench with 5 samples. They name the
-     four crossings, because a sampled row without corners runs at tt alone. At about 623
-     CPU seconds a corner for 200 offset samples (note on the CPU time of the offset bench), the
-     offset rows alone add about 40 CPU minutes.
-   - The array configuration keeps the tt corner that an analog configuration needs, and its
-     row names the four crossings, so tt is not run.
+   A crossing is defined by its supplies and temperature, so its rows carry no ``at`` and
+   run where the crossing lies, as under the script (fast_wcs at VDDL 0.88 V). The hold
+   margin and offset rows take 20 samples at each crossing, where the script ran the hold
+   bench once without mismatch and the offset bench with 5 samples, and the hold margin's
+   sigma row is added. They name the four crossings, because a sampled row without corners
+   runs at tt alone. The array configuration keeps the tt corner that an analog
+   configuration needs, and its row names the four crossings, so tt is not run.
 
 Crossings of the five corners, run by ``make crossings`` and never by CI
    Each block's shortest bench runs once at four crossings: ``slow_cold`` (ss, -20 C, VDDL

@@ -8,7 +8,7 @@ PAIRS = [
     ("signoff/sram16x16.toml", "crossings/sram16x16_crossings.toml"),
     ("signoff/sram_array.toml", "crossings/sram_array_crossings.toml"),
 ]
-BOUND_KEYS = ["min", "max", "stretch", "unit", "at", "samples", "statistic"]
+BOUND_KEYS = ["min", "max", "stretch", "unit", "statistic"]
 
 
 def load(name):
@@ -56,6 +56,9 @@ def test_crossing_rows_carry_the_specification_bounds(main, crossing):
         assert row["figure"] == reference["figure"]
         assert "min" in row or "max" in row, row["name"]
         assert bounds(row) == bounds(reference), row["name"]
+        # A crossing is defined by its own supplies and temperature.
+        assert "at" not in row, row["name"]
+        assert ("samples" in row) == ("samples" in reference), row["name"]
 
 
 @pytest.mark.parametrize("main, crossing", PAIRS)
@@ -71,9 +74,9 @@ def test_crossing_rows_run_at_crossings_only(main, crossing):
 
 
 def test_bounds_differ_when_one_key_differs():
-    row = {"name": "split_default", "min": 120, "unit": "mV", "at": {"vdd": 0.72}, "stretch": True}
+    row = {"name": "split_default", "min": 120, "unit": "mV", "stretch": True}
     assert bounds(row) == bounds(dict(row))
     assert bounds(row) != bounds({**row, "min": 60})
-    assert bounds(row) != bounds({**row, "at": {"vdd": 0.80}})
+    assert bounds(row) != bounds({**row, "statistic": "sigma"})
     assert bounds(row) != bounds({key: value for key, value in row.items() if key != "stretch"})
     assert bounds(row) != bounds({**row, "max": 120})
