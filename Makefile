@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules check test signoff macro crossings clean
+.PHONY: all netlists generated layout layout-rules check test signoff macro macro-0v65 crossings clean
 
 all: netlists generated layout
 
@@ -56,6 +56,11 @@ test:
 
 macro: all
 	signoff sim $(CONFIG) macro --corner tt
+
+# The whole macro at the stretch supply, outside CI. The stretch row itself is judged on the
+# column bench.
+macro-0v65: all
+	signoff sim $(CONFIG) macro --corner tt --at vdd=0.65 --out build/signoff/macro_0v65
 
 signoff: all
 	signoff run -j $(JOBS) $(ARRAY_CONFIG)

@@ -741,6 +741,51 @@ Step control against the tight reference
    3.5609 ns and 199.83 mV in the CI of f10d663, and the macro 214.5 uW at tt against
    214.1 uW. The crossings were not rerun with it.
 
+Integration settings of the macro deck (design review DR29)
+   The macro carries no row at 0.72 V that the column bench does not also carry, so its deck
+   may loosen the project's settings where the macro reads back the same and its clock to Q
+   and power stay within 2%. We ran ``signoff sim ... macro --corner tt`` and ``ss_cold`` on
+   copies of ``signoff/sram16x16.toml`` of commit 2a8f5bf in ``build/study/``, each pointing
+   at a copy of the macro deck that differs only in an ``.options`` line after the
+   project's and, where named, the largest step of ``.tran``, on 2026-12-25, with 8 to 12
+   runs sharing the 8 cores. The CPU times are user seconds of the whole command, and the
+   iteration and time point counts come from ``rusage all`` after the run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting (trapezoidal, trtol=10)
+        - tt: errors, clock to Q, power, CPU, iterations, accepted points
+        - ss_cold: errors, clock to Q, power, CPU, iterations, accepted points
+      * - reltol 1e-4, largest step 200 ps (the project's)
+        - 0, 1.8150 ns, 276.64 uW, 2,029 s, 71,845, 13,398
+        - 0, 4.8650 ns, 230.12 uW, 1,745 s, 62,668, 10,789
+      * - reltol 5e-4, 200 ps
+        - 0, 1.8485 ns (+1.8%), 279.01 uW (+0.9%), 1,136 s, 40,498, 7,734
+        - 0, 4.8577 ns (-0.2%), 231.91 uW (+0.8%), 995 s, 35,218, 6,689
+      * - reltol 5e-4, 1 ns
+        - 0, 1.8488 ns (+1.9%), 279.02 uW (+0.9%), 1,155 s, 36,298, 6,290
+        - 0, 4.8921 ns (+0.6%), 233.68 uW (+1.5%), 1,202 s, 38,380, 5,836
+      * - reltol 1e-3, 200 ps
+        - aborted at 521 ns, time step too small in a bench input buffer (CLK)
+        - aborted at 624 ns, the same
+      * - reltol 1e-3, 1 ns
+        - 0, 1.8649 ns (+2.8%), 280.05 uW (+1.2%), 864 s, 30,289, 4,922
+        - aborted at 594 ns, the same
+
+   At reltol 1e-3 ngspice stops at a clock edge in the kit buffer that drives CLK, so that
+   setting cannot serve. At 5e-4 the iterations fall to 0.56 of the project's at both
+   corners, and the figures stay within 2%. A largest step of 1 ns saves fewer iterations
+   than the time points suggest, because more steps are rejected, and moves clock to Q at
+   ss_cold further, so the deck keeps 200 ps. The macro deck now sets reltol 5e-4. With
+   1 ns steps the deck also read back with 0 errors at ff_hot (0.9865 ns, 362.1 uW),
+   sf_cold (3.1419 ns, 234.84 uW) and fs_hot (2.3727 ns, 227.75 uW).
+
+   Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
+   points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
+   10 ns, so moving the edge to 10 ns would save under 1% of the run while it would shift
+   every bench's pattern.
+
 CPU time of the offset bench
    The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it
    cost about 14 CPU minutes at tt (``signoff sim ... sa_offset --corner tt``), about 70 over

@@ -4,7 +4,8 @@ Design review
 The plan of the macro was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan and reported only faults they could show. A
 second review of the plan added four cases (C1 to C4 below). A review of the first built
-macro and of the changed plan added DR14 to DR27. Each finding is listed with its
+macro and of the changed plan added DR14 to DR27, and a review of the timing rebuild and
+the drawn array added DR28 to DR33. Each finding is listed with its
 failing case, its severity, the fix, and the test or run that covers it. A run that is not
 built yet is named by its row in ``signoff/pending``.
 
@@ -192,6 +193,54 @@ built yet is named by its row in ``signoff/pending``.
      - The replica wordline is driven from the RDEN and WREN lines themselves, so it
        carries their gates, their load and their wire (third timing rebuild).
      - ``replica_wordline`` on the column bench, every corner
+   * - DR28
+     - The layout rule rows stood in pending as faults of the sign-off command, which can
+       judge them as a command bench with no cell in a configuration of kind models. The
+       wide-line row could not fail on a layout with no wide line.
+     - serious
+     - The rule script is a command bench of ``signoff/sram16x16.toml`` with no cell and no
+       corners, and its rows moved there. The script prints how many wide lines it found;
+       with none on the drawn array the wide-line row stands in pending with that reason.
+     - ``lub_worst`` and ``lub_violations`` in CI; ``wide_space_violations`` in
+       ``signoff/pending``; ``tests/test_layout_rules.py`` on layouts with wide lines
+   * - DR29
+     - The CI took 247.6 to 313.9 CPU minutes, 124 to 157 minutes on two cores, and the
+       production trim adds to it.
+     - serious
+     - The stretch row at 0.65 V is judged on the column bench and the whole macro at 0.65 V
+       runs outside CI (``make macro-0v65``). The macro deck sets reltol 5e-4, compared with
+       the project's setting at tt and ss_cold. The offset search takes fewer transients a
+       sample.
+     - the CI's user and wall time with ``nproc``, in the design notes and the README
+   * - DR30
+     - At ss_cold codes 0 to 4 move SAE by 0.07 ns and codes 4 to 7 by 0.5 ns, so a model
+       that interpolates the timer between codes is wrong.
+     - serious
+     - The model takes the timer delay of every code from a timer run at that code (design
+       notes, trim model).
+     - the trim bench's picked-code rows and the model's per-code delays, pending with the
+       model
+   * - DR31
+     - The crossing configurations carried no bounds, so project code judged each figure,
+       and they sat in ``signoff/`` without being run by CI.
+     - serious
+     - The crossing configurations are in ``crossings/`` with the specification's bounds,
+       held equal by ``tests/test_crossings.py``; ``make crossings`` records signoff's
+       verdicts.
+     - the recorded crossing run in the design notes
+   * - DR32
+     - The timing-order margins come from nominal runs only, while the replica path and the
+       real path are separate devices.
+     - minor
+     - ``make mismatch-order`` runs the control bench and a short column run at ss_cold and
+       ff_hot, 20 fixed-seed samples each, against the project rows' bounds.
+     - the recorded mismatch run in the design notes
+   * - DR33
+     - The control and timer netlists held about as many comment lines as devices, with the
+       history of earlier attempts.
+     - minor
+     - Their comments are labels and short reasons; the history is in the design notes.
+     - ``spice/sram_ctrl.spice`` and ``spice/sram_timer.spice``
    * - C1
      - The input latches reopen at the falling CLK edge while a long access at ss_cold with a
        3 ns high phase is still writing, so new data reaches the write drivers.
