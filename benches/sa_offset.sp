@@ -168,8 +168,14 @@ while finished < 1
         let finished = 1
       end
       let step = split_last - split_previous
-      if (estimate - split_last) / step < 1
+      let direction = step / abs(step)
+      if (estimate - split_last) * direction < width
         let estimate = split_last + step
+      else
+        let estimate = estimate + direction * width / 2
+      end
+      if runs ge bisect_after
+        let estimate = split_last + 2 * step
       end
       let split = max(min(estimate, edge), -edge)
     end
