@@ -718,6 +718,91 @@ CPU time of the offset bench
    samples gave a sigma of 5.34 mV (-15.25 to 15.75 mV) in 623 CPU seconds, a run made with
    trapezoidal integration at 3e-4 during the study above.
 
+   The 7 halvings still cost about 1.6 CPU seconds a sample, and each transient paid for an
+   alterparam and reset as well, about half a transient more. The search now alters the
+   bitline sources in place and ends on a bracket instead of a count. The first transient
+   runs at a split of 0 and the second 5 mV towards the side its decision points to. Each
+   later split is a secant estimate from two earlier runs, moved half a millivolt past it so
+   that the next run can close the bracket, and the search stops when two opposite decisions
+   lie at most 1 mV apart. The offset printed is the estimate from those two runs. The
+   decision is still OUT against OUTB at 4.5 ns, and an offset beyond +-32 mV prints no
+   figure. The bench also prints the number of transients of each sample.
+
+   The estimate reads the latch differential (SENSE - SENSEB) of the two runs at the last
+   point of a 50 ps grid at which both are under a quarter of VDDL, so the pair is compared
+   as late as it is still linear. Inside a bracket whose two decisions are both under 0.3
+   VDDL it interpolates the decisions instead. Neither measure is enough alone. At tt the
+   decision at 4.5 ns is near full swing 0.5 mV from the offset, so it gives no secant,
+   while at ss_cold OUT and OUTB are both still near ground (about -0.08 V) for splits
+   within a few mV of the offset. There the decision is a small difference that the output
+   inverters help set, and the latch differential at 4.5 ns crossed zero up to 2 mV away
+   from the split at which the decision flips. This was seen in the first 12 samples of
+   ``signoff sim ... --samples 12`` at ss_cold, whose decks we ran by hand around the offset.
+
+   We ran the old and new searches on the same 200 samples (fixed seeds) at tt and ss_cold,
+   with ``/usr/bin/time -v signoff sim signoff/sram16x16.toml sa_offset --corner tt -j 2
+   --out build/offset/new_tt`` on commit cec5164 (and ``--corner ss_cold``), and the same
+   commands on a copy of the configuration in ``build/offset/old/`` that names the deck of
+   commit 2a8f5bf, on 2026-12-25, one after the other. The largest difference
+   is the largest of the 200 per-sample differences, read from the run logs. The old figure
+   is the middle of a 0.5 mV interval, so up to 0.25 mV of it is the old search's own
+   resolution.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Sigma
+        - Mean
+        - Largest difference
+        - Transients a sample
+        - User CPU (time -v)
+      * - 7 halvings, tt
+        - 5.398 mV
+        - -0.203 mV
+        -
+        - 7
+        - 325.3 s
+      * - secant search, tt
+        - 5.410 mV
+        - -0.199 mV
+        - 0.341 mV
+        - 3.85 (3 to 6)
+        - 149.6 s
+      * - 7 halvings, ss_cold
+        - 5.337 mV
+        - -0.055 mV
+        -
+        - 7
+        - 322.4 s
+      * - secant search, ss_cold
+        - 5.321 mV
+        - -0.071 mV
+        - 0.457 mV
+        - 4.49 (3 to 11)
+        - 148.5 s
+
+   The search takes 54% less CPU at both corners but does not reach three transients a
+   sample. Two runs are needed for the first secant and two more on either side of the
+   offset to close a 1 mV bracket, unless an earlier run already lies within it. At ss_cold
+   the decisions are flat on one side of the offset, so 40% of the samples need five or more
+   runs, and the bracket falls back to halving from the eighth run. The largest difference at
+   ss_cold is sample 129, whose decision stays within 2 mV of zero for splits from 6.4 to
+   8.6 mV.
+
+   The old search was not run at the other three corners. The new one, with the same
+   command and ``--corner ff_hot,sf_cold,fs_hot``, gave sigmas of 5.140, 5.270 and 5.448 mV
+   with 3.81, 3.83 and 4.01 transients a sample, in 453.4 CPU seconds for all three. Over
+   the five corners the bench now takes about 12.5 CPU minutes, against about 27 at the old
+   search's rate at tt and ss_cold. At fs_hot the decision at 4.5 ns changed sign more than
+   once within 0.5 mV of the offset in 10 of the 12 samples run by hand, so there the two
+   searches can differ by about that much whichever is right.
+
+   A test runs the bench at tt without mismatch with a ramp of +4 and -4 mV on BLB, timed
+   like the split, and checks that the printed offset moves by the same amount within
+   0.5 mV (``tests/test_sa_offset.py``). It moved by 3.999 and -4.005 mV. Skews of +-40 mV
+   print no figure.
+
 Layout
 ------
 
