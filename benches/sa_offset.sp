@@ -44,7 +44,7 @@ let width = 1e-3
 let first = 5e-3
 let linear = 0.25 * vdd
 let unsaturated = 0.3 * vdd
-let bisect_after = 8
+let fallback_after = 8
 let limit = 16
 
 let split = 0
@@ -160,7 +160,7 @@ while finished < 1
           end
         end
       end
-      if runs ge bisect_after
+      if runs ge fallback_after
         let split = (split_low + split_high) / 2
       end
     else
@@ -174,7 +174,7 @@ while finished < 1
       else
         let estimate = estimate + direction * width / 2
       end
-      if runs ge bisect_after
+      if runs ge fallback_after
         let estimate = split_last + 2 * step
       end
       let split = max(min(estimate, edge), -edge)
