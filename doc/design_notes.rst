@@ -777,9 +777,10 @@ Integration settings of the macro deck (design review DR29)
    setting cannot serve. At 5e-4 the iterations fall to 0.56 of the project's at both
    corners, and the figures stay within 2%. A largest step of 1 ns saves fewer iterations
    than the time points suggest, because more steps are rejected, and moves clock to Q at
-   ss_cold further, so the deck keeps 200 ps. The macro deck now sets reltol 5e-4. With
-   1 ns steps the deck also read back with 0 errors at ff_hot (0.9865 ns, 362.1 uW),
-   sf_cold (3.1419 ns, 234.84 uW) and fs_hot (2.3727 ns, 227.75 uW).
+   ss_cold further, so the deck keeps 200 ps. The macro deck now sets reltol 5e-4. With it
+   the macro also read back with 0 errors at ff_hot (0.9872 ns, 362.81 uW, 1,339 s),
+   sf_cold (3.1514 ns, 235.08 uW, 1,152 s) and fs_hot (2.3727 ns, 227.76 uW, 1,099 s), in
+   runs made the same way with fewer runs sharing the cores.
 
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before

@@ -122,8 +122,8 @@ Build the netlists and run the macro at the typical corner:
 make macro
 ```
 
-Draw the array and check it against the kit's LU.b and wide-metal rules with the project's
-own script:
+Draw the array and print the project's own measure of the kit's LU.b and wide-metal rules
+on it (the sign-off judges the same figures as the `rules` bench):
 
 ```
 make layout layout-rules
@@ -133,6 +133,16 @@ Build everything, run the tests and the whole sign-off (this is what CI runs):
 
 ```
 make check
+```
+
+Runs outside CI, whose results are recorded in the design notes: the whole macro at VDDL
+0.65 V, the corner crossings judged by `signoff run`, and a short mismatch run of the timing
+order:
+
+```
+make macro-0v65
+make crossings
+make mismatch-order
 ```
 
 ## Tools
