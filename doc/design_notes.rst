@@ -741,6 +741,14 @@ Step control against the tight reference
    3.5609 ns and 199.83 mV in the CI of f10d663, and the macro 214.5 uW at tt against
    214.1 uW. The crossings were not rerun with it.
 
+CPU time of the hold bench
+   The hold bench runs 200 samples at each corner, and each sample's DC sweeps took less CPU
+   than the Python measure that follows them: the measure took about 0.35 CPU seconds, most
+   of it importing numpy, against about 0.2 s for ngspice (``signoff sim ... hold --corner
+   tt -j 2``, 106 CPU seconds for 200 samples, 2026-12-25). The measure now uses plain
+   Python and takes about 0.06 CPU seconds. On the 200 transfer curves of that run it gave
+   the same margins as before to the printed 0.01 mV, which saves about 5 CPU minutes a CI.
+
 Integration settings of the macro deck (design review DR29)
    The macro carries no row at 0.72 V that the column bench does not also carry, so its deck
    may loosen the project's settings where the macro reads back the same and its clock to Q

@@ -1,7 +1,7 @@
 import argparse
+import bisect
+import math
 import sys
-
-import numpy as np
 
 MIN_POINTS = 20
 
@@ -21,15 +21,16 @@ def read_vtc(path):
     if len(header) != 5 or any(_is_number(field) for field in header):
         raise ValueError(f"{path}: first line is not a header of 5 vector names")
     try:
-        data = np.array([[float(field) for field in row] for row in rows])
+        data = [[float(field) for field in row] for row in rows]
     except ValueError as error:
         raise ValueError(f"{path}: a data row is not numeric ({error})") from None
-    if data.ndim != 2 or data.shape[1] != 5:
+    if any(len(row) != 5 for row in data):
         raise ValueError(f"{path}: every data row must have 5 columns")
-    if not np.all(np.isfinite(data)):
+    if not all(math.isfinite(value) for row in data for value in row):
         raise ValueError(f"{path}: data holds nan or inf")
 
-    return (data[:, 1], data[:, 2]), (data[:, 3], data[:, 4])
+    columns = list(zip(*data))
+    return (columns[1], columns[2]), (columns[3], columns[4])
 
 
 def _is_number(text):
@@ -40,15 +41,39 @@ def _is_number(text):
     return True
 
 
+# numpy is left out on purpose: this runs once for each of 1,000 hold samples in CI, where
+# importing numpy cost more CPU than the measurement itself.
+
 def _rotated(q, qb):
     # Along a line of slope +1 u is constant and v runs along the line.
-    u = (qb - q) / np.sqrt(2.0)
-    v = (qb + q) / np.sqrt(2.0)
-    order = np.argsort(u)
-    u, v = u[order], v[order]
-    if np.any(np.diff(u) <= 0):
+    scale = math.sqrt(2.0)
+    pairs = sorted(((float(b) - float(a)) / scale, (float(b) + float(a)) / scale) for a, b in zip(q, qb))
+    u = [pair[0] for pair in pairs]
+    v = [pair[1] for pair in pairs]
+    if any(later <= earlier for earlier, later in zip(u, u[1:])):
         raise ValueError("transfer curve is not monotonic")
     return u, v
+
+
+def _interp(x, xs, ys):
+    """Linear interpolation in ascending xs, held at the end values outside them."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    index = bisect.bisect_right(xs, x)
+    x0, x1 = xs[index - 1], xs[index]
+    y0, y1 = ys[index - 1], ys[index]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def _running_max(values):
+    result = []
+    best = -math.inf
+    for value in values:
+        best = max(best, value)
+        result.append(best)
+    return result
 
 
 def lobes(qb_of_q, q_of_qb, points=4001):
@@ -68,18 +93,21 @@ def lobes(qb_of_q, q_of_qb, points=4001):
     if high <= low:
         raise ValueError("transfer curves do not overlap")
 
-    u = np.linspace(low, high, points)
-    gap = (np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)) / np.sqrt(2.0)
+    step = (high - low) / (points - 1)
+    grid = [low + step * index for index in range(points)]
+    scale = math.sqrt(2.0)
+    gap = [(_interp(u, u_a, v_a) - _interp(u, u_b, v_b)) / scale for u in grid]
 
     # The stored-1 lobe lies below the metastable point in u and the stored-0 lobe above it,
     # each with its own sign of the gap. The split is searched rather than taken at the
     # middle crossing, so that crossings in the tails near the stable points and a latch
     # with a single crossing are handled alike.
-    one = np.maximum.accumulate(-gap)
-    zero = np.maximum.accumulate(gap[::-1])[::-1]
-    smaller = np.minimum(zero, one)
-    splits = np.flatnonzero(smaller == smaller.max())
-    split = splits[np.argmax(zero[splits] + one[splits])]
+    one = _running_max([-value for value in gap])
+    zero = _running_max(gap[::-1])[::-1]
+    smaller = [min(a, b) for a, b in zip(zero, one)]
+    largest = max(smaller)
+    splits = [index for index, value in enumerate(smaller) if value == largest]
+    split = max(splits, key=lambda index: (zero[index] + one[index], -index))
     return zero[split], one[split]
 
 
