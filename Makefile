@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules check test signoff macro crossings clean
+.PHONY: all netlists generated layout layout-rules check test signoff macro crossings mismatch-order clean
 
 all: netlists generated layout
 
@@ -69,6 +69,26 @@ CROSSING_JOBS ?= 2
 SKIP ?=
 crossings: all
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS) $(if $(SKIP),--skip $(SKIP))
+
+# MISMATCH OF THE TIMING ORDER
+# Outside CI. Each control-bench sample takes about 150 CPU seconds, so 20 samples at two
+# corners on three cores take about an hour.
+MISMATCH_CONFIG := mismatch/sram16x16_order.toml
+MISMATCH_JOBS ?= 3
+MISMATCH_CYCLES := 22
+
+mismatch-order: all build/mismatch/trim.sp build/mismatch/pattern.spice
+	signoff run -j $(MISMATCH_JOBS) --out build/mismatch/run $(MISMATCH_CONFIG)
+
+# The deck sits one folder deeper than benches/, so its includes of spice/ gain a level.
+build/mismatch/trim.sp: benches/trim.sp | build/mismatch
+	sed '1s/.*/sram16x16 column bench, first $(MISMATCH_CYCLES) cycles of the pattern, default trim code/; s|\.\./spice/|../../spice/|' $< > $@
+
+build/mismatch/pattern.spice: scripts/gen_pattern.py | build/mismatch
+	$(PYTHON) scripts/gen_pattern.py --cycles $(MISMATCH_CYCLES) $@
+
+build/mismatch:
+	mkdir -p $@
 
 clean:
 	rm -rf build

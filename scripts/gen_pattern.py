@@ -135,15 +135,13 @@ def spice_text(cycles, phases):
     count = len(cycles)
     change_ns = [edge_ns(k) + INPUT_DELAY_NS for k in range(count - 1)]
     stop_s = (edge_ns(count - 1) + PERIOD_NS) * 1e-9
-    power_from_s = edge_ns(phases["alternating"]) * 1e-9
-    power_to_s = edge_ns(phases["read_all"]) * 1e-9
 
-    lines = [
-        f"* {NOTICE}",
-        f".param pattern_stop={stop_s:.6g}",
-        f".param power_from={power_from_s:.6g} power_to={power_to_s:.6g}",
-        "",
-    ]
+    lines = [f"* {NOTICE}", f".param pattern_stop={stop_s:.6g}"]
+    if "alternating" in phases and "read_all" in phases:
+        power_from_s = edge_ns(phases["alternating"]) * 1e-9
+        power_to_s = edge_ns(phases["read_all"]) * 1e-9
+        lines.append(f".param power_from={power_from_s:.6g} power_to={power_to_s:.6g}")
+    lines.append("")
     lines += source_lines("clk_s", clock_rows(count))
 
     signals = [("cen_s", lambda c: c["cen"]), ("wen_s", lambda c: c["wen"])]
@@ -168,16 +166,22 @@ def main(argv=None):
     where = parser.add_mutually_exclusive_group()
     where.add_argument("spice", nargs="?", type=Path, help="path of pattern.spice; pattern.csv sits beside it")
     where.add_argument("--out-dir", type=Path, help=f"output folder (default {DEFAULT_DIR})")
+    parser.add_argument("--cycles", type=int, help="keep only the first CYCLES cycles of the pattern")
     parser.add_argument("--check", action="store_true", help="compare with the files on disk and write nothing")
     args = parser.parse_args(argv)
+
+    cycles, phases = build_sequence()
+    if args.cycles is not None:
+        if not 1 <= args.cycles <= len(cycles):
+            parser.error(f"--cycles must lie between 1 and {len(cycles)}")
+        cycles = cycles[:args.cycles]
+        phases = {name: start for name, start in phases.items() if start < len(cycles)}
 
     if args.spice is not None:
         spice_path = args.spice
     else:
         spice_path = (args.out_dir or DEFAULT_DIR) / "pattern.spice"
     csv_path = spice_path.with_suffix(".csv")
-
-    cycles, phases = build_sequence()
     outputs = {spice_path: spice_text(cycles, phases), csv_path: csv_text(cycles)}
 
     if args.check:

@@ -59,6 +59,21 @@ def test_check_catches_stale_files(tmp_path):
     assert "pattern.csv" in result.stderr
 
 
+def test_first_cycles_only(tmp_path):
+    assert generate("--cycles", 22, tmp_path / "short.spice").returncode == 0
+    full = CSV.read_text().splitlines()
+    assert (tmp_path / "short.csv").read_text().splitlines() == full[:2 + 22]
+    params = [line for line in (tmp_path / "short.spice").read_text().splitlines() if line.startswith(".param")]
+    assert params == [".param pattern_stop=2.4e-07"]
+
+
+@pytest.mark.parametrize("count", [0, -1, CYCLES + 1, "x"])
+def test_first_cycles_out_of_range(tmp_path, count):
+    result = generate("--cycles", count, tmp_path / "short.spice")
+    assert result.returncode != 0
+    assert not (tmp_path / "short.spice").exists()
+
+
 def test_files_start_with_notice():
     assert SPICE.read_text().splitlines()[0] == f"* {NOTICE}"
     assert CSV.read_text().splitlines()[0] == f"# {NOTICE}"
