@@ -52,7 +52,9 @@ def test_rows_carry_the_project_bounds():
         own = project[row["name"]]
         bench, figure = row["figure"].split(".")
         assert f"{BENCHES[bench]}.{figure}" == own["figure"]
-        for key in ("min", "max", "at", "unit", "stretch", "corners"):
+        for key in ("min", "max", "at", "unit", "stretch"):
             assert row.get(key) == own.get(key), (row["name"], key)
+        assert "corners" not in own
+        assert row["corners"] == ["ss_cold", "ff_hot"]
         assert row["samples"] == SAMPLES
         assert "statistic" not in row
