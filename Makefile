@@ -71,8 +71,8 @@ crossings: all
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS) $(if $(SKIP),--skip $(SKIP))
 
 # MISMATCH OF THE TIMING ORDER
-# Outside CI. Each control-bench sample takes about 150 CPU seconds, so 20 samples at two
-# corners on three cores take about an hour.
+# Outside CI. A sample of either bench takes 120 to 210 CPU seconds, so 20 samples of both at
+# two corners take about 70 minutes on three cores.
 MISMATCH_CONFIG := mismatch/sram16x16_order.toml
 MISMATCH_JOBS ?= 3
 MISMATCH_CYCLES := 22

@@ -435,6 +435,122 @@ Timing rebuild, third attempt (adopted)
    0 errors at every corner and at 0.65 V, with 276.64 uW at tt and clock to Q 4.865 ns at
    ss_cold, and the column bench's write window was 0.734 ns at its smallest (ff_hot).
 
+Timing order with mismatch, run by ``make mismatch-order`` and never by CI
+   The replica path and the real path are separate devices, so mismatch moves the margins of
+   the timing-order rows, which the corners alone do not show. ``make mismatch-order`` runs
+   the control bench and a short column bench at ss_cold and ff_hot with 20 mismatch samples
+   each, fixed seeds, and the bounds of the project rows, which signoff judges sample by
+   sample. The short column bench is the column bench over the first 22 cycles of the
+   pattern, stopped at 240 ns: the fill, a read of word 0 right after the write of word 15
+   (every address bit changes), a write that flips word 0, a read of word 1 after that write
+   and a write that flips word 1. Without mismatch its worst figures equal, to 0.001 ns,
+   those of the whole pattern in the CI of commit 1295fe1 (replica wordline 0.023 ns,
+   precharge wait 0.237 ns, latches open 6.545 ns, write window 0.734 ns). As in the
+   project rows, the column figures are taken at VDDL 0.72 V, so ff_hot runs the column at
+   0.72 V and the control bench at 0.88 V. The column bench holds the drawn, extracted
+   column.
+
+   The run was ``make mismatch-order`` (``signoff run -j 3``) on commit d862019, 2026-12-25,
+   with other work sharing the 8 cores. It took 70 minutes of wall time and 204 CPU minutes
+   (12,254 s), 137 to 209 s a control-bench sample and 122 to 166 s a column sample. The
+   nominal figures come from ``signoff sim`` with ``--samples 0`` on the same commit and day.
+   The verdict was SIGNOFF FAIL, with 5 of 6 spec items passed. replica_wordline misses at
+   ss_cold in 11 of 20 samples, 0.446 ns at worst (sample 18). Every other row holds in every
+   sample.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - ss_cold, nominal
+        - ss_cold, worst of 20
+        - ff_hot, nominal
+        - ff_hot, worst of 20
+      * - ctrl_powerup (mV)
+        - at most 50
+        - 0.408
+        - 0.454
+        - 0.181
+        - 0.202
+      * - sae_every_read (missed reads), least SAE to DONE
+        - 0
+        - 0, 0.50 ns
+        - 0, 0.48 ns
+        - 0, 0.10 ns
+        - 0, 0.08 ns
+      * - replica_wordline (ns)
+        - at most 0.1
+        - 0.023
+        - 0.446, missed
+        - 0.0002
+        - 0.028
+      * - precharge_after_wordline (ns)
+        - at least 0
+        - 0.906
+        - 0.739
+        - 0.237
+        - 0.208
+      * - latch_reopen (ns)
+        - at most 7
+        - 6.545
+        - 6.907
+        - 3.378
+        - 3.384
+      * - write_window (ns)
+        - at least 0.4
+        - 2.545
+        - 2.131
+        - 0.734
+        - 0.677
+      * - readback_0v72_default (bits, stretch)
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - split at the default code (mV, no row here)
+        - at least 120 (stretch)
+        - 130.74
+        - 90.94
+        - 140.34
+        - 120.18
+
+   SAE to DONE is read on the control bench's 20 ps grid. The replica misses for two causes,
+   both seen in the wordline crossings of the 20 ss_cold samples:
+
+   - The replica wordline driver and each row's driver differ by their own mismatch. In the
+     read of word 1 (one address bit changes) the real wordline minus the replica one had a
+     mean of 0.037 ns and a standard deviation of 0.076 ns, and 6 samples lay over 0.1 ns,
+     4 with the real wordline late and 2 with it early. The replica wordline alone spread by
+     0.069 ns and the real one by 0.044 ns (standard deviations). At ff_hot the difference
+     spread by 0.013 ns.
+   - In the read of word 0 after the write of word 15 the row select settles after RDEN in
+     some samples, and the real wordline waits for it while the replica does not. The mean
+     lag was 0.109 ns and the standard deviation 0.131 ns. A rerun of sample 18 with the
+     decoder's nodes saved (ngspice on a copy of its deck) showed the latches reopening
+     6.6 ns after the write's edge, A_N1 settling 1.48 ns before the read's edge, the
+     predecode line 0.23 ns before it and the row select 1.07 ns after it, 0.32 ns after RDEN.
+     The nominal deck rerun the same way gave the row select 0.51 ns after the edge, only
+     0.22 ns ahead of RDEN. From the latches reopening to the row select the decode took
+     3.9 ns in the nominal run and 4.3 ns in sample 18, and the latches reopen 6.4 to 6.9 ns
+     after the edge, so the decode ends close to the next RDEN.
+
+   No read failed, but the late wordline costs split. The read of word 0 in sample 12,
+   with the real wordline 0.41 ns behind the replica, had 90.9 mV at SAE against 141.5 mV
+   in the same sample's read of word 1. The circuits are unchanged. A fix has to cover
+   both causes. The replica driver could take the row-select delay too (a replica row
+   select in the decoder), or the address could settle earlier (latches reopened sooner or
+   a shorter decode), and the replica and wordline drivers need larger devices to bring
+   their spread well under 0.1 ns. latch_reopen at ss_cold came within 0.093 ns of its
+   7 ns bound (sample 2) and the write window at ff_hot lost 0.057 ns, so neither can give
+   up much for such a fix.
+
+   The first run of this configuration (commit 48a21d5) ran only ss_cold, because a sampled
+   row runs at the typical corner alone unless it names its corners. Each row now names
+   both. We did not run the other three corners, the crossings or more than 20 samples, so
+   no yield is claimed, and the short pattern holds only two reads, of rows 0 and 1.
+
 Simulation
 ----------
 

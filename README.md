@@ -135,6 +135,14 @@ Build everything, run the tests and the whole sign-off (this is what CI runs):
 make check
 ```
 
+Run the timing-order rows and the power-up row with 20 mismatch samples at ss_cold and
+ff_hot, on three cores and outside CI (about 70 minutes, design notes, timing order with
+mismatch):
+
+```
+make mismatch-order
+```
+
 ## Tools
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under
@@ -156,4 +164,5 @@ judges every row of `signoff/sram16x16.toml` and `signoff/sram_array.toml` at ev
 | `tests/` | pytest tests of the measurements and generators; `tests/cases/` holds decks written here |
 | `layout/` | the Magic script that draws the cell, the column and the array, and the plot script |
 | `signoff/` | the configurations, the locked limits and the pending list |
+| `mismatch/` | the mismatch configuration of the timing order, run by `make mismatch-order` and never by CI |
 | `doc/` | design notes and the design review table |
