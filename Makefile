@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules check test signoff macro macro-0v65 crossings clean
+.PHONY: all netlists generated layout layout-rules check test signoff macro macro-0v65 crossings mismatch-order clean
 
 all: netlists generated layout
 
@@ -90,6 +90,26 @@ crossings: all
 	  test -s $$out/report.json && test -s $$out/spec/table.md || { echo "crossings: no report from $$config" >&2; exit 1; }; \
 	  { echo; cat $$out/spec/table.md; echo; echo "finished $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee -a $$out.txt; \
 	done
+
+# MISMATCH OF THE TIMING ORDER
+# Outside CI. A sample of either bench takes 120 to 210 CPU seconds, so 20 samples of both at
+# two corners take about 70 minutes on three cores.
+MISMATCH_CONFIG := mismatch/sram16x16_order.toml
+MISMATCH_JOBS ?= 3
+MISMATCH_CYCLES := 22
+
+mismatch-order: all build/mismatch/trim.sp build/mismatch/pattern.spice
+	signoff run -j $(MISMATCH_JOBS) --out build/mismatch/run $(MISMATCH_CONFIG)
+
+# The deck sits one folder deeper than benches/, so its includes of spice/ gain a level.
+build/mismatch/trim.sp: benches/trim.sp | build/mismatch
+	sed '1s/.*/sram16x16 column bench, first $(MISMATCH_CYCLES) cycles of the pattern, default trim code/; s|\.\./spice/|../../spice/|' $< > $@
+
+build/mismatch/pattern.spice: scripts/gen_pattern.py | build/mismatch
+	$(PYTHON) scripts/gen_pattern.py --cycles $(MISMATCH_CYCLES) $@
+
+build/mismatch:
+	mkdir -p $@
 
 clean:
 	rm -rf build

@@ -136,8 +136,8 @@ make check
 ```
 
 Runs outside CI, whose results are recorded in the design notes: the whole macro at VDDL
-0.65 V, the corner crossings judged by `signoff run`, and a short mismatch run of the timing
-order:
+0.65 V, the corner crossings judged by `signoff run`, and the timing-order and power-up rows
+with 20 mismatch samples at ss_cold and ff_hot (about 70 minutes on three cores):
 
 ```
 make macro-0v65
@@ -167,4 +167,5 @@ judges every row of `signoff/sram16x16.toml` and `signoff/sram_array.toml` at ev
 | `layout/` | the Magic script that draws the cell, the column and the array, and the plot script |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configurations of the corner crossings, which `make crossings` runs through `signoff run` outside CI |
+| `mismatch/` | the mismatch configuration of the timing order, run by `make mismatch-order` and never by CI |
 | `doc/` | design notes and the design review table |
