@@ -890,6 +890,15 @@ Integration settings of the macro deck (design review DR29)
       * - reltol 5e-4, 1 ns
         - 0, 1.8488 ns (+1.9%), 279.02 uW (+0.9%), 1,155 s, 36,298, 6,290
         - 0, 4.8921 ns (+0.6%), 233.68 uW (+1.5%), 1,202 s, 38,380, 5,836
+      * - reltol 5e-4, abstol 1e-10, vntol 1e-5, 200 ps
+        - 0, 1.8499 ns (+1.9%), 279.07 uW (+0.9%), 1,380 s, 39,723, 7,733
+        - 0, 4.8786 ns (+0.3%), 231.90 uW (+0.8%), 1,212 s, 34,437, 6,691
+      * - reltol 7e-4, 200 ps (adopted)
+        - 0, 1.8414 ns (+1.5%), 279.81 uW (+1.1%), 1,206 s, 37,732, 7,051
+        - 0, 4.8838 ns (+0.4%), 232.15 uW (+0.9%), 1,074 s, 31,689, 6,273
+      * - reltol 7e-4, abstol 1e-10, vntol 1e-5, 200 ps
+        - 0, 1.8414 ns (+1.5%), 279.80 uW (+1.1%), 1,302 s, 37,086, 7,051
+        - 0, 4.8838 ns (+0.4%), 232.15 uW (+0.9%), 1,054 s, 31,115, 6,273
       * - reltol 1e-3, 200 ps
         - aborted at 521 ns, time step too small in a bench input buffer (CLK)
         - aborted at 624 ns, the same
@@ -897,14 +906,18 @@ Integration settings of the macro deck (design review DR29)
         - 0, 1.8649 ns (+2.8%), 280.05 uW (+1.2%), 864 s, 30,289, 4,922
         - aborted at 594 ns, the same
 
-   At reltol 1e-3 ngspice stops at a clock edge in the kit buffer that drives CLK, so that
-   setting cannot serve. At 5e-4 the iterations fall to 0.56 of the project's at both
-   corners, and the figures stay within 2%. A largest step of 1 ns saves fewer iterations
-   than the time points suggest, because more steps are rejected, and moves clock to Q at
-   ss_cold further, so the deck keeps 200 ps. The macro deck now sets reltol 5e-4. With it
-   the macro also read back with 0 errors at ff_hot (0.9872 ns, 362.81 uW, 1,339 s),
-   sf_cold (3.1514 ns, 235.08 uW, 1,152 s) and fs_hot (2.3727 ns, 227.76 uW, 1,099 s), in
-   runs made the same way with fewer runs sharing the cores.
+   The CPU seconds vary by up to a third with the number of runs sharing the cores, so the
+   iterations are the measure of cost. At reltol 1e-3 ngspice stops at a clock edge in the
+   kit buffer that drives CLK, so that setting cannot serve. At 5e-4 the iterations fall to
+   0.56 of the project's at both corners, and at 7e-4 to 0.53 and 0.51, with every figure
+   within 2%. A largest step of 1 ns saves fewer iterations than the time points suggest,
+   because more steps are rejected, and moves clock to Q at ss_cold further, so the deck
+   keeps 200 ps. Looser abstol and vntol change the iterations by 2% at most. The macro
+   deck now sets reltol 7e-4. With it the macro also read back with 0 errors at ff_hot
+   (1.0051 ns, 366.34 uW, 37,662 iterations), sf_cold (3.1907 ns, 235.98 uW, 32,427) and
+   fs_hot (2.3850 ns, 227.53 uW, 31,473), in runs made the same way, and so did the
+   setting of 5e-4 (0.9872 ns, 3.1514 ns and 2.3727 ns, 43,408, 36,406 and 34,888
+   iterations). Over the five corners 7e-4 takes 0.90 of the iterations of 5e-4.
 
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
