@@ -672,6 +672,17 @@ CPU time of the whole CI (design review DR12)
    inverters, so the machine's speed varies by that much between runs. The best CI stays
    the run of 30faf37.
 
+   ``.ci/run`` on a clean clone of commit c2c5799 (the stretch row at 0.65 V on the column
+   bench, the macro deck at reltol 7e-4, the secant offset search, the hold measure without
+   numpy), with an empty HOME, on 2026-12-25, took 24 min 53 s of wall time and 175.5 min
+   of user time (10,529 s, and 81 s of system time) on the machine's 8 cores (``nproc`` 8),
+   with nothing else running, and ended with exit 0, 256 tests passed, SIGNOFF PASS on
+   sram_array and SIGNOFF OPEN on sram16x16. From the times of the run folders, the five
+   macro runs took 1,039 to 1,232 s each (93.1 min in all), the six column runs 454 to 526 s
+   (48.7 min), the control bench 138 to 180 s a corner (13.2 min), the offset bench 12.1 min
+   and the hold bench 7.1 min over their 1,000 samples each. The CI is within the 35 minutes
+   but 5.5 CPU minutes over the 170 that this stage allows.
+
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
    schematic of commit 2ac2410) at tt under five settings, and at ss_cold under two more
@@ -857,6 +868,32 @@ Step control against the tight reference
    3.5609 ns and 199.83 mV in the CI of f10d663, and the macro 214.5 uW at tt against
    214.1 uW. The crossings were not rerun with it.
 
+Whole macro at VDDL 0.65 V, run by ``make macro-0v65`` and never by CI
+   The stretch row at VDDL 0.65 V is judged on the column bench, so the whole macro at that
+   supply runs outside CI. ``make macro-0v65`` (``signoff sim ... macro --corner tt --at
+   vdd=0.65``) on the tree of commit c2c5799, with the macro deck at reltol 7e-4, on
+   2026-12-25, read the pattern back with 0 errors, clock to Q 4.0922 ns and 196.28 uW, in
+   1,034 CPU seconds with one other run sharing the cores. The CI of commit 1295fe1 gave 0
+   errors and 4.085 ns at the project's setting.
+
+CPU time of the hold bench
+   Each hold sample runs two short DC sweeps and then the Python measure of the margin,
+   which took about 0.35 CPU seconds, most of it importing numpy. The measure now uses
+   plain Python and takes about 0.06 CPU seconds. On the 200 transfer curves of a run at tt
+   it gave the same margins as before to the printed 0.01 mV. ``signoff sim ... hold
+   --corner tt -j 2`` on an otherwise idle machine (2026-12-25, commit 16fdb47 with a copy
+   of the earlier measure for the comparison) took 126.7 CPU seconds for 200 samples with
+   the earlier measure and 95.3 s with the new one, so the CI saves about 2.6 CPU minutes
+   over five corners. A DC step of 2 mV in place of 1 mV saved nothing measurable (97.0 s).
+
+Whole macro at VDDL 0.65 V, run by ``make macro-0v65`` and never by CI
+   The stretch row at VDDL 0.65 V is judged on the column bench, so the whole macro at that
+   supply runs outside CI. ``make macro-0v65`` (``signoff sim ... macro --corner tt --at
+   vdd=0.65``) on the tree of commit c2c5799, with the macro deck at reltol 7e-4, on
+   2026-12-25, read the pattern back with 0 errors, clock to Q 4.0922 ns and 196.28 uW, in
+   1,034 CPU seconds with one other run sharing the cores. The CI of commit 1295fe1 gave 0
+   errors and 4.085 ns at the project's setting.
+
 CPU time of the hold bench
    The hold bench runs 200 samples at each corner, and each sample's DC sweeps took less CPU
    than the Python measure that follows them: the measure took about 0.35 CPU seconds, most
@@ -919,10 +956,25 @@ Integration settings of the macro deck (design review DR29)
    setting of 5e-4 (0.9872 ns, 3.1514 ns and 2.3727 ns, 43,408, 36,406 and 34,888
    iterations). Over the five corners 7e-4 takes 0.90 of the iterations of 5e-4.
 
+   Later runs on the same copies (2026-12-25) tried more. A largest step of 400 ps at 7e-4
+   aborted at sf_cold at 326 ns, again at the CLK buffer, and 300 ps gave clock to Q
+   4.9831 ns at ss_cold (+2.4%), so neither is taken. Over the first 150 ns at ss_cold
+   (5,297 iterations and 1,141 accepted points at 7e-4), rshunt=1e12, newtrunc and itl4=6
+   left the iterations the same, xmu=0.3 added 2% and gear 17%.
+
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
    10 ns, so moving the edge to 10 ns would save under 1% of the run while it would shift
    every bench's pattern.
+
+   The control bench also carries a timing row, so a looser setting was compared with a
+   reltol 1e-5 reference (``signoff sim ... ctrl`` on copies of the configuration, all
+   five corners, 2026-12-25). At 5e-4 and 7e-4 every row figure stayed within 2% of the
+   project's setting except PRE_N at tt at 7e-4 (+5%), and the bench took 0.65 and 0.60 of
+   the CPU, but the least time from SAE to DONE at ff_hot read 80 ps where the project's
+   setting and the reference both read 100 ps. The control bench keeps the project's
+   setting. A largest step of 200 or 400 ps in place of 100 ps saved 4% of its CPU and was
+   not taken either.
 
 CPU time of the offset bench
    The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it
@@ -1046,8 +1098,8 @@ Split lost to the extracted bitline
    Q 3.5629 ns against 3.5558 ns on the schematic, but the split fell from 245.78 to
    199.75 mV. The bitline carries 22.45 fF of wire where the schematic had 10.3 fF, while the
    replica bitline in the timer still carries the estimate, so the timer fires as early as
-   before on a slower bitline. The replica bitline is to take the extracted bitline's wire
-   load as part of the timing rebuild (``timing_order_rebuild`` in ``signoff/pending``).
+   before on a slower bitline. The replica bitline took the extracted bitline's wire load in
+   the timing rebuilds.
 
 Estimated wire loads in the LVS schematic
    LVS of the array failed while the schematic held the estimated ``cparasitic`` wire loads,
@@ -1057,9 +1109,15 @@ Estimated wire loads in the LVS schematic
 Rule script as a sign-off bench
    The project's own LU.b and wide-line spacing script reads the drawn GDS. As a command
    bench of the array configuration it gives no figure, because ``signoff`` requires a
-   command bench to read ``$SIGNOFF_NETLIST``. Its rows stand in ``signoff/pending`` with a
-   ``tool:`` reason, and ``make check`` runs the script with ``--gate``, which fails on any
-   violation, on a rule with nothing to measure for LU.b, or on a missing or garbled input.
+   command bench to read ``$SIGNOFF_NETLIST``. Its rows stood in ``signoff/pending`` with a
+   ``tool:`` reason while ``make check`` ran the script with a gate of its own. A command
+   bench with no cell is accepted in a configuration of kind models, so the script is now
+   the ``rules`` bench of ``signoff/sram16x16.toml`` with no corners, signoff judges its
+   rows, and the gate is gone (design review DR28). On the drawn array (``signoff sim ...
+   rules`` on 2026-12-25) it printed lub_worst_um = 2.29 and lub_violations = 0, both met,
+   and wide_lines = 0: no Metal1 line is wider than 0.3 um and no Metal2 line wider than
+   0.39 um, so the wide-line row has nothing to measure and stands in pending with that
+   reason.
 
 Crossings
 ---------
@@ -1088,6 +1146,119 @@ Crossing rows without bounds
    sigma row is added. They name the four crossings, because a sampled row without corners
    runs at tt alone. The array configuration keeps the tt corner that an analog
    configuration needs, and its row names the four crossings, so tt is not run.
+
+Crossings judged by signoff, run of 2026-12-25
+   ``make crossings CROSSING_JOBS=3`` on commit f1d4f95, started 10:37 UTC and ended
+   11:00 UTC, took 23 minutes of wall time and 50.6 CPU minutes (3,034 s) with other runs
+   sharing the 8 cores. The hold margin's measure was rewritten without numpy
+   (commit 16fdb47) while the run went on; both versions give the same margins on 200
+   samples. Both configurations ended in SIGNOFF PASS (sram16x16_crossings: spec 12 of 12
+   items, with the three stretch rows met; sram_array_crossings: DRC, LVS, extraction and
+   spec). The figures below are signoff's, from its values table; every row was met.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - slow_cold
+        - fast_hot_low
+        - slow_bcs
+        - fast_wcs
+      * - hold_snm_mean, 20 samples (mV)
+        - at least 40
+        - 319.76
+        - 269.96
+        - 319.76
+        - 316.38
+      * - hold_snm_sigma, 20 samples (mV)
+        - at most 53.3
+        - 5.94
+        - 7.76
+        - 5.94
+        - 8.59
+      * - sa_offset_sigma, 20 samples (mV)
+        - at most 10
+        - 5.52
+        - 5.50
+        - 5.38
+        - 5.53
+      * - standby (uA)
+        - at most 1
+        - 0.00027
+        - 0.821
+        - 0.00027
+        - 0.920
+      * - array_standby, drawn array (uA)
+        - at most 1
+        - 0.000077
+        - 0.414
+        - 0.000077
+        - 0.462
+      * - ctrl_powerup (mV)
+        - at most 50
+        - 0.408
+        - 0.181
+        - 0.413
+        - 0.180
+      * - lc_hold (mV), lc_hold_flips
+        - at most 50, 0
+        - 0.0097, 0
+        - 0.028, 0
+        - 0.035, 0
+        - 0.011, 0
+      * - readback_0v72_default (bits, stretch)
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - clk_to_q_default (ns, stretch)
+        - at most 5
+        - 4.739
+        - 1.589
+        - 4.682
+        - 0.966
+      * - split_default (mV, stretch)
+        - at least 120
+        - 129.82
+        - 139.68
+        - 130.53
+        - 178.35
+      * - sae_every_read (missed reads)
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - replica_wordline (ns)
+        - at most 0.1
+        - 0.0234
+        - 0.0003
+        - 0.0057
+        - 0.0021
+      * - precharge_after_wordline (ns)
+        - at least 0
+        - 0.905
+        - 0.237
+        - 0.937
+        - 0.129
+      * - latch_reopen (ns)
+        - at most 7
+        - 6.545
+        - 3.381
+        - 6.482
+        - 3.232
+      * - write_window (ns)
+        - at least 0.4
+        - 2.540
+        - 0.734
+        - 2.497
+        - 0.443
+
+   The smallest margins are the write window at fast_wcs (0.043 ns over its row) and the
+   latch reopening at slow_cold (0.455 ns under its row), as in the earlier runs. Each
+   crossing runs at its own supplies, so the column figures at fast_wcs are at VDDL 0.88 V.
 
 Crossings of the five corners, run by ``make crossings`` and never by CI
    Each block's shortest bench runs once at four crossings: ``slow_cold`` (ss, -20 C, VDDL

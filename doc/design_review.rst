@@ -208,10 +208,12 @@ built yet is named by its row in ``signoff/pending``.
        production trim adds to it.
      - serious
      - The stretch row at 0.65 V is judged on the column bench and the whole macro at 0.65 V
-       runs outside CI (``make macro-0v65``). The macro deck sets reltol 5e-4, compared with
-       the project's setting at tt and ss_cold. The offset search takes fewer transients a
-       sample.
-     - the CI's user and wall time with ``nproc``, in the design notes and the README
+       runs outside CI (``make macro-0v65``). The macro deck sets reltol 7e-4, compared with
+       the project's setting at tt and ss_cold. The offset search takes about 4 transients a
+       sample in place of 7. In part: the CI of commit c2c5799 took 175.5 CPU minutes and
+       24.9 minutes on 8 cores, over the 170 CPU minutes that leave room for the trim bench.
+     - the CI's user and wall time with ``nproc``, in the design notes and the README;
+       ``ci_cpu_time`` in ``signoff/pending``
    * - DR30
      - At ss_cold codes 0 to 4 move SAE by 0.07 ns and codes 4 to 7 by 0.5 ns, so a model
        that interpolates the timer between codes is wrong.
