@@ -962,6 +962,13 @@ Integration settings of the macro deck (design review DR29)
    (5,297 iterations and 1,141 accepted points at 7e-4), rshunt=1e12, newtrunc and itl4=6
    left the iterations the same, xmu=0.3 added 2% and gear 17%.
 
+   The operating point is a lever not yet taken. The 150 ns run at 7e-4 and ss_cold, alone
+   on the machine, spent 56 of its 199 s of analysis in the operating point, where ngspice
+   falls back to dynamic gmin stepping, against 27 ms an iteration in the transient (143 s
+   for 5,297 iterations). That is about 5 CPU minutes over the CI's five macro runs. A
+   start from the presets alone (``uic``) or more preset nodes, so that the first Newton
+   attempt converges, was not tried.
+
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
    10 ns, so moving the edge to 10 ns would save under 1% of the run while it would shift
