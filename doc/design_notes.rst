@@ -966,8 +966,10 @@ Integration settings of the macro deck (design review DR29)
    on the machine, spent 56 of its 199 s of analysis in the operating point, where ngspice
    falls back to dynamic gmin stepping, against 27 ms an iteration in the transient (143 s
    for 5,297 iterations). That is about 5 CPU minutes over the CI's five macro runs. A
-   start from the presets alone (``uic``) or more preset nodes, so that the first Newton
-   attempt converges, was not tried.
+   start from the presets alone (``uic``) ran the same 150 ns in 163 CPU seconds against
+   209 s, with 5,491 transient iterations against 5,297. No whole-pattern run was made with
+   it, so its errors, clock to Q and power are unknown and it is not adopted. More preset
+   nodes, so that the first Newton attempt converges, were not tried.
 
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
