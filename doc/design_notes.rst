@@ -968,8 +968,10 @@ Integration settings of the macro deck (design review DR29)
    for 5,297 iterations). That is about 5 CPU minutes over the CI's five macro runs. A
    start from the presets alone (``uic``) ran the same 150 ns in 163 CPU seconds against
    209 s, with 5,491 transient iterations against 5,297. No whole-pattern run was made with
-   it, so its errors, clock to Q and power are unknown and it is not adopted. More preset
-   nodes, so that the first Newton attempt converges, were not tried.
+   it, so its errors, clock to Q and power are unknown and it is not adopted. With itl1 at
+   400 or 1,000 the first Newton attempt still failed and gmin stepping followed, and with
+   gminsteps=0 source stepping failed, so the solver's own options do not shorten it. More
+   preset nodes were not tried.
 
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
