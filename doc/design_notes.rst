@@ -683,6 +683,19 @@ CPU time of the whole CI (design review DR12)
    and the hold bench 7.1 min over their 1,000 samples each. The CI is within the 35 minutes
    but 5.5 CPU minutes over the 170 that this stage allows.
 
+   ``.ci/run`` on a clean clone of commit d9c63d4, whose benches, circuits and measures are
+   those of c2c5799 (the commits between them change the README, these notes, the review
+   table and the reason texts of ``signoff/pending``), run the same way on 2026-12-25 with
+   nothing else running, took 23 min 3 s of wall time and 163.1 min of user time (9,785 s,
+   and 78 s of system time) on the same 8 cores, and ended with exit 0, 256 tests passed,
+   SIGNOFF PASS on sram_array and SIGNOFF OPEN on sram16x16, with every figure equal to the
+   run of c2c5799. The macro runs took 952 to 1,145 s each (86.4 min), the column runs
+   43.7 min, the control bench 12.7 min, and the offset and hold benches 12.9 and 6.6 min.
+   The same work thus took 163.1 and 175.5 CPU minutes in two runs, a spread of 7%, as in
+   the runs of 30faf37 and 1295fe1. The run of d9c63d4 is within the 170 CPU minutes, and
+   the trim command bench has about 37 CPU minutes left within the 200 of a two-core
+   machine, or about 25 if the machine runs as in the run of c2c5799.
+
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
    schematic of commit 2ac2410) at tt under five settings, and at ss_cold under two more
