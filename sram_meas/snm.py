@@ -3,6 +3,9 @@ import bisect
 import math
 import sys
 
+# numpy is left out on purpose: this runs once for each of 1,000 hold samples in CI, where
+# importing numpy cost more CPU than the measurement itself.
+
 MIN_POINTS = 20
 
 
@@ -40,9 +43,6 @@ def _is_number(text):
         return False
     return True
 
-
-# numpy is left out on purpose: this runs once for each of 1,000 hold samples in CI, where
-# importing numpy cost more CPU than the measurement itself.
 
 def _rotated(q, qb):
     # Along a line of slope +1 u is constant and v runs along the line.
