@@ -584,6 +584,48 @@ Timer delay by code (design review DR30)
    delay (fewer stacks against a detector nearer VDDL/2), which is what lets it track the
    cell.
 
+Trim procedure
+--------------
+
+Picking one code per process
+   ``python3 -m sram_trim.procedure --sigma-mv 10 FILE...`` reads the march bench's pass
+   maps, one for each trim code at each process, VDDL and temperature point, and picks one
+   code for each process. A code qualifies when every cell passes at every point of the
+   process and its smallest split over every point and cell is at least twice 6 sigma of
+   the sense offset (120 mV at 10 mV). Among the qualifying codes, the one with the smallest
+   access time wins, where the access time is the largest clock to Q over the points.
+   Access times within 0.5 ps of the fastest count as equal and go to the lowest code. The
+   maps are sorted before they are grouped, so the order of the files does not matter.
+   When no code qualifies, the procedure raises NoCodeError and the part is rejected.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Printed name
+        - Meaning
+      * - ``code``
+        - picked code, 0 to 7
+      * - ``access_ns``
+        - largest clock to Q over the process's points at that code
+      * - ``smallest_split_mv``
+        - smallest split at that code over every point and cell
+      * - ``smallest_split_vddl_v``, ``smallest_split_temp_c``
+        - the point where that split lies (on a tie, the lowest VDDL, then the lowest
+          temperature)
+
+   With more than one process each name starts with the process and a dot (``ss.code``).
+
+Strict reading of the pass maps
+   A garbled map raises PassMapError with the file and line, and the command exits 1
+   without printing a code. Garbled means a missing, repeated, unknown or misordered header
+   key, a missing, repeated or out-of-range cell, a field that is not a number, a pass
+   other than 0 or 1, a negative split, no end line, or any line after it. The file name
+   must agree with the header, so a map copied under the wrong name is caught. Every point
+   of a process must hold all eight codes, and two maps of the same process, point and code
+   are refused. The tests run on synthetic maps in ``tests/cases/passmaps/``, which its
+   ``generate.py`` writes, with known answers, ties and worst values in both orders, a
+   failing cell under a large split, and each kind of garbled map.
+
 Simulation
 ----------
 
