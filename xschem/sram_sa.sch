@@ -11,7 +11,7 @@ C {ipin.sym} -680 -220 0 0 {name=p4 lab=SARST}
 C {opin.sym} 1040 -20 0 0 {name=p5 lab=OUT}
 C {opin.sym} 1420 -20 0 0 {name=p6 lab=OUTB}
 C {iopin.sym} -340 -300 2 0 {name=p7 lab=VDDL}
-C {iopin.sym} -200 240 2 0 {name=p8 lab=VSS}
+C {iopin.sym} -740 240 2 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -220 0 0 {name=MPIR l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -100 0 0 {name=MPIE l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -100 0 0 {name=MPR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -23,8 +23,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 1 {name=MPIEB l=0.13u w=3u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -100 0 1 {name=MPRB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -100 0 0 {name=MPLB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 40 0 0 {name=MNLB l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -100 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 40 0 0 {name=MNS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 60 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 180 0 0 {name=MNS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 990 -220 0 0 {name=MPOR l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPO l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 40 0 0 {name=MNO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -104,12 +104,12 @@ N -100 40 -170 40 {}
 C {lab_pin.sym} -170 40 0 0 {name=l15 lab=VSS}
 N 100 40 170 40 {}
 C {lab_pin.sym} 170 40 0 1 {name=l16 lab=VSS}
-N -200 240 0 240 {}
+N -740 240 -600 240 {}
+N -600 240 0 240 {}
 N 0 240 820 240 {}
 N 820 240 1000 240 {}
 N 1000 240 1200 240 {}
 N 1200 240 1380 240 {}
-N 1380 240 1580 240 {}
 N 0 160 0 190 {}
 N 0 190 0 240 {}
 N 820 40 820 70 {}
@@ -120,15 +120,12 @@ N 1200 40 1200 70 {}
 N 1200 70 1200 240 {}
 N 1380 40 1380 70 {}
 N 1380 70 1380 240 {}
-N 1580 40 1580 70 {}
-N 1580 70 1580 240 {}
+N -600 180 -600 210 {}
+N -600 210 -600 240 {}
 N 940 -300 1010 -300 {}
-N 1010 -300 1580 -300 {}
 C {lab_pin.sym} 940 -300 0 0 {name=l17 lab=VDDL}
 N 1010 -220 1010 -250 {}
 N 1010 -250 1010 -300 {}
-N 1580 -100 1580 -130 {}
-N 1580 -130 1580 -300 {}
 N 970 -220 940 -220 {}
 C {lab_pin.sym} 940 -220 0 0 {name=l18 lab=SARST}
 N 1010 -190 1010 -160 {}
@@ -161,17 +158,21 @@ N 1140 -100 1140 40 {}
 N 1140 40 1160 40 {}
 N 1140 40 1140 110 {}
 C {lab_pin.sym} 1140 110 0 0 {name=l23 lab=SENSE}
-N 1540 -100 1520 -100 {}
-N 1520 -100 1520 40 {}
-N 1520 40 1540 40 {}
-N 1520 40 1520 110 {}
-C {lab_pin.sym} 1520 110 0 0 {name=l24 lab=SARST}
-C {lab_pin.sym} 960 40 0 0 {name=l25 lab=SARST}
-C {lab_pin.sym} 1340 40 0 0 {name=l26 lab=SARST}
-N 1580 -70 1580 -30 {}
-N 1580 -30 1580 10 {}
-N 1580 -30 1640 -30 {}
-C {lab_pin.sym} 1640 -30 0 1 {name=l27 lab=SARSTB}
+C {lab_pin.sym} 960 40 0 0 {name=l24 lab=SARST}
+C {lab_pin.sym} 1340 40 0 0 {name=l25 lab=SARST}
+N -640 60 -660 60 {}
+N -660 60 -660 120 {}
+N -660 120 -660 180 {}
+N -660 180 -640 180 {}
+N -660 120 -700 120 {}
+C {lab_pin.sym} -700 120 0 0 {name=l26 lab=SARST}
+N -600 90 -600 120 {}
+N -600 120 -600 150 {}
+N -600 120 -540 120 {}
+C {lab_pin.sym} -540 120 0 1 {name=l27 lab=SARSTB}
+N -600 60 -600 30 {}
+N -600 30 -600 0 {}
+C {lab_pin.sym} -600 0 0 1 {name=l28 lab=VDDL}
 T {Each B device is sized as its partner.
 MPIR, MPIE: 3u, the latch tracks a falling bitline to about 0.1 ns at ss_cold, and the SAE edge lifts it for a faster start
 MPR: 1.5u, latch back at VDDL about 1.5 ns after SARST at ss_cold
