@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules check test signoff macro macro-0v65 crossings mismatch-order clean
+.PHONY: all netlists generated layout layout-rules schematic-plots check test signoff macro macro-0v65 crossings mismatch-order clean
 
 all: netlists generated layout
 
@@ -23,6 +23,12 @@ build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
 
 build/xschem $(HOME)/.xschem:
 	mkdir -p $@
+
+# SCHEMATIC PLOTS
+# Outside make all and CI: the PNG files under doc/ are committed, and drawing them needs
+# ImageMagick with a DejaVu font.
+schematic-plots: | $(HOME)/.xschem
+	$(PYTHON) scripts/plot_schematics.py --out doc
 
 # ARRAY LAYOUT
 # One Magic run draws the array and writes the column on its own, the leaf of the macro.

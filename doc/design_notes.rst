@@ -1143,6 +1143,14 @@ Rule script as a sign-off bench
    0.39 um, so the wide-line row has nothing to measure and stands in pending with that
    reason.
 
+Schematic plots with ImageMagick
+   ImageMagick's own SVG reader stopped on the sense amplifier's SVG from ``xschem --svg``
+   with "vector graphics nested too deeply". With the layer styles written into each element
+   in place of the class style sheet it draws every sheet. The notes of the column periphery
+   were cut at the lower edge, because xschem fits the sheet to a 1000 x 700 page with its
+   own font sizes and DejaVu draws larger. ``scripts/plot_schematics.py`` grows the page by
+   200 points before drawing and trims the white after.
+
 Crossings
 ---------
 

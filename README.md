@@ -128,6 +128,13 @@ on it (the sign-off judges the same figures as the `rules` bench):
 make layout layout-rules
 ```
 
+Draw the cell, sense amplifier, level converter and column periphery schematics to the PNG
+files under `doc/` (outside CI, which leaves the committed files as they are):
+
+```
+make schematic-plots
+```
+
 Build everything, run the tests and the whole sign-off (this is what CI runs):
 
 ```
@@ -167,4 +174,4 @@ judges every row of `signoff/sram16x16.toml` and `signoff/sram_array.toml` at ev
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configurations of the corner crossings, which `make crossings` runs through `signoff run` outside CI |
 | `mismatch/` | the mismatch configuration of the timing order, run by `make mismatch-order` and never by CI |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the schematic and layout plots |
