@@ -626,6 +626,91 @@ Strict reading of the pass maps
    ``generate.py`` writes, with known answers, ties and worst values in both orders, a
    failing cell under a large split, and each kind of garbled map.
 
+Digital flow
+------------
+
+March engine through the stock OpenROAD flow
+   ``python3 -m sram_meas.flow`` runs OpenROAD-flow-scripts from ``$FLOW_HOME`` with
+   ``flow/config.mk`` in a run folder under ``build/`` (the ``flow`` bench passes
+   ``$SIGNOFF_DIR/orfs``), which it empties first so that no earlier report can pass for
+   the run. It stops after the flow's final report, and prints the router violations of
+   the final route from the flow's metrics, checked against the last count in the router's
+   log. The slack comes from ``flow/slack.tcl``, an OpenROAD session on the final database
+   and the flow's extracted SPEF that loads both corners and reads ``flow/constraint.sdc``.
+   The worst of the two corners is printed. Any failed step, missing report or line that
+   does not parse ends the command with status 1 and no figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Value
+      * - platform, cells
+        - ihp-sg13g2, sg13g2_stdcell, Yosys with read_slang
+      * - clock
+        - 10 ns (100 MHz) on ``clk``
+      * - corners
+        - ``CORNERS = slow fast``, sg13g2_stdcell_slow_1p08V_125C and
+          sg13g2_stdcell_fast_1p32V_m40C
+      * - derate
+        - ``set_timing_derate -early 0.95`` and ``-late 1.05`` in the SDC, on cells and nets
+      * - port budgets
+        - from the mean clock arrival (``at_mean_arrival``), Q at most 5 ns after the edge,
+          rst_n 2 ns, every output 2 ns, every minimum 0
+      * - ports
+        - driven by sg13g2_buf_4, outputs loaded with 10 fF
+      * - floorplan
+        - ``CORE_UTILIZATION = 35``, ``PLACE_DENSITY = 0.6``
+      * - clock tree
+        - ``CTS_CLUSTER_SIZE = 8``, ``CTS_BUF_DISTANCE = 50``, timing repair after the
+          tree with the SDC read again (``POST_CTS_TCL``), ``HOLD_SLACK_MARGIN = 0.1``
+      * - routing
+        - tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3,
+          sg13g2_fill_1 and sg13g2_fill_2 placed before detailed routing, ``OR_SEED = 1``
+      * - cores
+        - ``NUM_CORES`` from the environment, 2 by default
+
+   We ran ``signoff sim signoff/sram16x16.toml flow --corner tt --out
+   build/trim-procedure/flow`` on commit 5526739 with the engine's RTL of commit 7880ab8
+   (``rtl/sram_march.sv``, which reaches this project from the logic branch) on 2026-12-25,
+   with ``NUM_CORES=2``. It took 59.9 s of wall time and 74.3 s of CPU time (60.9 s user,
+   13.4 s system, ``/usr/bin/time``) on the 8-core machine, with other runs sharing it.
+   The three rows were met.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - slow
+        - fast
+        - Printed
+      * - setup slack (ns)
+        - 3.8424
+        - 4.5448
+        - 3.8424
+      * - hold slack (ns)
+        - 0.2775
+        - 0.1146
+        - 0.1146
+      * - router violations
+        -
+        -
+        - 0
+
+   The flow's own final report gave 3.842 and 0.114 ns. The block holds 59 flip-flops,
+   220 multi-input cells, 21 clock buffers and 87 buffers from timing repair on a die of
+   153.22 x 153.22 um (47% of the core used). The flow's antenna check found no violation,
+   and ``report_check_types`` found no slew, capacitance or fanout violation on the final
+   database. We did not stream or check the GDS, run the flow's LVS or judge the block
+   with signoff's own timing checks, because the logic has no configuration of kind block.
+
+Clock root over the fanout limit
+   With ``CTS_BUF_DISTANCE = 100`` the tree's root buffer drove all 16 leaf buffers, twice
+   the Liberty's fanout limit of 8, although the flow reported no error. The block is only
+   about 120 um across, so the builder added no level between the root and the leaves. At
+   50 um the tree has three levels of buffers and no net of it drives more than 4. The
+   slack moved by under 14 ps.
+
 Simulation
 ----------
 
