@@ -1,4 +1,3 @@
-# Worst slack of the routed engine at each corner, with the flow's extracted parasitics.
 foreach name {FINAL_ODB FINAL_SPEF MARCH_SDC_FILE SLOW_LIB FAST_LIB} {
   if {![info exists ::env($name)] || ![file exists $::env($name)]} {
     puts stderr "slack.tcl: $name names no file"
