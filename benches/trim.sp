@@ -1,4 +1,4 @@
-sram16x16 column bench: critical column 15 with the load of the other 15, default trim code
+sram16x16 column bench: critical column 15 with the load of the other 15
 .include ../spice/sram_colload.spice
 .include ../spice/sram_periph.spice
 .include ../spice/sram_decoder.spice
@@ -20,11 +20,17 @@ xba2 a2 a2_s vddh 0 sg13g2_buf_2
 xba3 a3 a3_s vddh 0 sg13g2_buf_2
 xbd15 d15 d15_s vddh 0 sg13g2_buf_2
 
-* TRIM CODE 4
-vtrim_hi trim_hi 0 {vddh}
-xbt0 trim0 0 vddh 0 sg13g2_buf_2
-xbt1 trim1 0 vddh 0 sg13g2_buf_2
-xbt2 trim2 trim_hi vddh 0 sg13g2_buf_2
+* TRIM CODE
+.param trim_code=4
+.param trim_bit0={trim_code - 2 * floor(trim_code / 2)}
+.param trim_bit1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_bit2={floor(trim_code / 4)}
+vtrim0 trim0_s 0 {trim_bit0 * vddh}
+vtrim1 trim1_s 0 {trim_bit1 * vddh}
+vtrim2 trim2_s 0 {trim_bit2 * vddh}
+xbt0 trim0 trim0_s vddh 0 sg13g2_buf_2
+xbt1 trim1 trim1_s vddh 0 sg13g2_buf_2
+xbt2 trim2 trim2_s vddh 0 sg13g2_buf_2
 
 * CONTROL, DECODE AND TIMING
 xctrl clk cen wen a0 a1 a2 a3 done_n rwlr

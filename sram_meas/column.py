@@ -41,26 +41,29 @@ def main(argv=None):
     parser.add_argument("--vddh", required=True, type=supply, help="VDD in volts")
     parser.add_argument("--vddl", required=True, type=supply, help="VDDL in volts")
     parser.add_argument("--bit", required=True, type=int, choices=range(16), metavar="0..15", help="column on the bench")
+    parser.add_argument("--code", choices=["picked", "default"], default="default",
+                        help="which trim code ran: the figures of the default code carry _default")
     args = parser.parse_args(argv)
+    suffix = "_default" if args.code == "default" else ""
 
     bits = [args.bit]
     failed = False
     try:
         cycles = read_pattern(args.pattern)
         wave = read_wave(args.wave, ["clk", q_name(args.bit), "bl", "blb", "sae"])
-        print(f"errors_default = {errors(wave, cycles, args.vddh, bits)}")
+        print(f"errors{suffix} = {errors(wave, cycles, args.vddh, bits)}")
     except ValueError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
     # Each remaining figure stands alone, so one that cannot be taken leaves the others printed.
     try:
-        print(f"clk_to_q_default_ns = {clk_to_q_ns(wave, cycles, args.vddh, bits):.4f}")
+        print(f"clk_to_q{suffix}_ns = {clk_to_q_ns(wave, cycles, args.vddh, bits):.4f}")
     except ValueError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         failed = True
     try:
-        print(f"split_default_mv = {split_mv(wave, cycles, args.vddh, args.vddl):.2f}")
+        print(f"split{suffix}_mv = {split_mv(wave, cycles, args.vddh, args.vddl):.2f}")
     except ValueError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         failed = True

@@ -180,6 +180,17 @@ def test_cli_prints_figures(tmp_path, cycles):
     ]
 
 
+def test_cli_names_the_picked_code_figures_plainly(tmp_path, cycles):
+    wave = Bench(cycles, {3: 0.150, 4: 0.135, 6: 0.170}, q_delay=2.45e-9).write(tmp_path / "column.dat")
+    result = cli(tmp_path, wave, "--code", "picked")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "errors = 0",
+        "clk_to_q_ns = 2.4500",
+        "split_mv = 135.00",
+    ]
+
+
 def test_cli_counts_errors_on_bit_15(tmp_path, cycles):
     bench = Bench(cycles, {k: 0.150 for k in READS})
     start = bench.edges[5]

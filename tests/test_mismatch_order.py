@@ -37,11 +37,16 @@ def test_benches_follow_the_project_benches():
     assert set(mismatch) == set(BENCHES)
     assert mismatch["ctrl"] == benches["ctrl"]
 
-    short, trim = dict(mismatch["column_short"]), dict(benches["trim"])
-    assert short.pop("deck") == "build/mismatch/trim.sp"
-    del short["name"], trim["name"], trim["deck"]
-    trim["post"] = trim["post"].replace("benches/pattern.csv", "build/mismatch/pattern.csv")
-    assert short == trim
+    # The trim bench is a command that picks a code first, so the short run takes the column
+    # deck itself at the default code, with the trim bench's own measurements.
+    short = mismatch["column_short"]
+    assert benches["trim"]["command"] == "python3 -m sram_meas.trim_bench"
+    assert short["deck"] == "build/mismatch/trim.sp"
+    assert short["post"] == (
+        "python3 -m sram_meas.column --wave \"$SIGNOFF_DIR/column.dat\" --pattern build/mismatch/pattern.csv"
+        " --vddh \"$SIGNOFF_VDDH\" --vddl \"$SIGNOFF_VDD\" --bit 15 && python3 -m sram_meas.order --wave"
+        " \"$SIGNOFF_DIR/order.dat\" --pattern build/mismatch/pattern.csv --vddh \"$SIGNOFF_VDDH\""
+        " --vddl \"$SIGNOFF_VDD\" --write-wave \"$SIGNOFF_DIR/write.dat\"")
 
 
 def test_rows_carry_the_project_bounds():
