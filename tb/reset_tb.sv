@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam real PERIOD_NS = 10.0;
-  localparam int  RESET_CYCLES = 5;
+  localparam int  RESET_EDGES = 4;
   localparam int  UNKNOWN_CYCLES = 20;   // Q all x after release
   localparam int  FLOATING_CYCLES = 10;  // then all z
   localparam int  MIXED_CYCLES = 30;     // then each bit 0, 1, x or z
@@ -65,7 +65,7 @@ module reset_tb;
   initial begin
     // Only the first edge of reset may leave outputs unknown.
     @(posedge clk);
-    repeat (RESET_CYCLES - 1) sample();
+    repeat (RESET_EDGES) sample();
     rst_n <= 1'b1;
     repeat (UNKNOWN_CYCLES) sample();
     q = 'z;
