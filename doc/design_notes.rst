@@ -584,6 +584,110 @@ Timer delay by code (design review DR30)
    delay (fewer stacks against a detector nearer VDDL/2), which is what lets it track the
    cell.
 
+March engine
+------------
+
+The engine (``rtl/sram_march.sv``, top module ``sram_march``) runs March C- in its
+word-oriented form at every trim code from 0 to 7. At each code it runs the march first on a
+solid background (0x0000) and then on a checkerboard (0x5555 on even rows, 0xAAAA on odd
+rows). Each element visits all 16 words:
+
+- up (w0)
+- up (r0, w1)
+- up (r1, w0)
+- down (r0, w1)
+- down (r1, w0)
+- up (r0)
+
+A 0 is the row's background word and a 1 its inverse, so every cell is read five times per
+background and holds both values. One march takes 160 accesses and the whole test 2,560, or
+25.6 us at 100 MHz. TRIM moves to the next code together with the first write of its march,
+so the timer has 16 cycles to settle before the first read.
+
+Every pin is a register. An access is set up on the pins in one cycle, the macro latches it at
+the next edge, and Q is sampled at the edge after that, one period after the access began.
+During a read D carries the expected word, which the macro ignores, so the pin registers are
+also the first stage of the compare. Each read with a wrong bit gives one report, with
+``fail_valid`` high for one cycle. ``done`` rises one cycle after the last report and stays
+high until reset. Reset is synchronous and active low, and the march starts on the first edge
+after it is released.
+
+=============  =========  =====  =====================================================
+Port           Direction  Width  Function
+=============  =========  =====  =====================================================
+clk            input      1      clock, 100 MHz, also the macro's CLK
+rst_n          input      1      synchronous reset, active low
+q              input      16     the macro's Q
+cen            output     1      the macro's CEN, high while idle and after the test
+wen            output     1      the macro's WEN, high for a read
+a              output     4      word address
+d              output     16     write data, and the expected word during a read
+trim           output     3      the macro's TRIM, the code under test
+fail_valid     output     1      one cycle per failing read
+fail_code      output     3      code of the failing read
+fail_row       output     4      row of the failing read
+fail_mask      output     16     bits of that read that differ from the expected word
+done           output     1      the test is over
+=============  =========  =====  =====================================================
+
+Yosys (``read_slang``, ``synth -top sram_march``) maps it to 145 cells, 59 of them
+flip-flops with synchronous reset, and no latch. A test in ``tests/test_logic.py`` repeats
+that synthesis.
+
+The march bench (``tb/march_tb.sv``) runs the engine on the real-number model and judges it
+against the model's own failure function. It makes these checks:
+
+- At each code, a cell must be reported failing exactly when the model fails a read of it
+  holding 0 or holding 1.
+- At each code whose clock to Q fits the period, every report must match the next read with
+  failing bits, in order, with the same code, row and mask.
+- Every cell must be read holding both values at every code.
+- ``done`` must rise within 2,600 cycles of reset.
+
+It then writes one pass map per code, with each cell's split from the model. The reset test
+(``tb/reset_tb.sv``) holds reset for four clock edges with Q unknown, then keeps Q unknown
+for 20 cycles, floating for 10 and random with x and z bits for 30 (fixed seed). It counts the
+x and z bits of all 50 output bits at the falling edge of every cycle after the first rising
+edge of reset, 64 cycles in all.
+
+``signoff sim signoff/sram16x16.toml march --corner tt`` on commit bc0c866, run on
+2026-12-25, met both rows in 2.5 s of wall time on one core. The three parameter files of
+``tests/cases/model/`` gave 0 failed checks of 2,050 (every cell passes), 2,475 (columns 3 and
+9 with offsets of 9.1 and -12.3 mV fail 20 to 14 cells at codes 0 to 4, and code 7 overruns
+the period with 10.783 ns) and 2,290 (the split clamps to zero at codes 0 and 1, so all 256
+cells fail there). The reset test counted 0 unknown bits. With the planted fault, the compare
+inverted, the same bench counted 8,888 failed checks (signoff's fault check, run on a
+configuration that holds only the march bench and this fault).
+The parameter files are written by hand to cover these cases, and none comes from a block
+simulation yet.
+
+Read that overruns the period
+   A read whose clock to Q exceeds the period changes Q after the sampling edge, so the
+   engine sees the word of the read before. In the checkerboard that word is the inverse of
+   the previous row's, which is often the expected one. At code 7 of the overrunning case
+   only 3 of 80 checkerboard reads failed, against 76 of 80 on the solid background. The
+   bench therefore judges such a code cell by cell over the whole march, and compares read by
+   read only where clock to Q fits the period.
+
+Unknown Q in the compare
+   A compare written as an exclusive OR passes an x on Q into ``fail_mask`` and
+   ``fail_valid``. With it the reset test counted 222 unknown output bits over 64 cycles. Each
+   bit is compared by an if, which takes the mismatch branch for an unknown bit in
+   simulation and synthesises to the same gate, so the reset test counts 0.
+
+Write enable inverted
+   The first engine drove WEN as the inverse of its read flag, so the first element read
+   where it should write and every later element swapped reads and writes. Every cell was
+   reported failing (5,600 failed checks on the passing case). WEN now follows the read flag.
+
+Icarus 13
+   ``$isunknown`` of a concatenation returns 1 even when every bit is known, so the bench
+   counted every cycle as an unknown strobe. Each signal is now tested on its own. A method
+   of an array element, such as ``texts[slot].atoreal()``, returned zero, which read every
+   parameter as zero. The text is copied to a plain string first. An empty string in a
+   conditional expression printed as a space, which put a space in the name of a pass map at
+   a positive temperature, so that text is built in an if.
+
 Simulation
 ----------
 

@@ -180,7 +180,7 @@ def march(cases_dir, outdir):
             print(f"{case.stem}: {case_failures} of {checks} checks failed, pass maps in {paths[0].parent}")
             failures += case_failures
         unknowns, samples = run_reset(build_dir)
-        print(f"reset test: {unknowns} unknown output bits over {samples} clock edges")
+        print(f"reset test: {unknowns} unknown output bits over {samples} cycles")
     return failures, unknowns
 
 

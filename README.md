@@ -98,8 +98,9 @@ its own configuration, `signoff/sram_array.toml`:
 | area | reported | 52.73 x 64.83 um (3418.5 um2), cell pitch 3.25 x 3.965 um | sram_array, lvs |
 
 A VSS line on Metal2 along each side of the cell, shared with the next column, shields the
-bitlines of neighbouring columns. The picked-code rows, the model, the march engine and the
-flow are not built yet.
+bitlines of neighbouring columns. The march engine, its bench on the real-number model
+and its reset test are built (design notes, march engine), but the model does not take its
+parameters from block simulations yet. The picked-code rows and the flow are not built yet.
 
 That CI took 24 min 53 s of wall time and 175.5 min of user time (10,529 s) on a machine
 with 8 cores (`nproc`), with nothing else running. A second CI on commit d9c63d4, with the
@@ -147,7 +148,8 @@ make mismatch-order
 ## Tools
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with numpy, scipy, pytest and klayout, and `signoff`, the project's
+`$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy, scipy, pytest and
+klayout, and `signoff`, the project's
 sign-off command. `signoff run`
 judges every row of `signoff/sram16x16.toml` and `signoff/sram_array.toml` at every corner. Only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is
@@ -162,6 +164,8 @@ judges every row of `signoff/sram16x16.toml` and `signoff/sram_array.toml` at ev
 | `benches/` | ngspice decks; `pattern.spice`, `preset.spice` and `standby_ic.spice` are typed out by scripts |
 | `scripts/` | generators of the regular netlists and the test pattern |
 | `sram_meas/` | measurements of the benches (errors, clock to Q, split, hold margin) |
+| `rtl/` | the real-number model of the macro and the march engine (SystemVerilog) |
+| `tb/` | Icarus benches of the model, the march engine and its reset |
 | `tests/` | pytest tests of the measurements and generators; `tests/cases/` holds decks written here |
 | `layout/` | the Magic script that draws the cell, the column and the array, and the plot script |
 | `signoff/` | the configurations, the locked limits and the pending list |
