@@ -663,8 +663,9 @@ simulation yet.
 
 Read that overruns the period
    A read whose clock to Q exceeds the period changes Q after the sampling edge, so the
-   engine sees the word of the read before. In the checkerboard that word is the inverse of
-   the previous row's, which is often the expected one. At code 7 of the overrunning case
+   engine sees the word of the read before. At such a code every read returns the inverse of
+   the stored word, and in the checkerboard the previous row holds the inverse of the current
+   one, so the word seen is often exactly the expected one. At code 7 of the overrunning case
    only 3 of 80 checkerboard reads failed, against 76 of 80 on the solid background. The
    bench therefore judges such a code cell by cell over the whole march, and compares read by
    read only where clock to Q fits the period.

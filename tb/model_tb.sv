@@ -53,7 +53,6 @@ module model_tb;
       $fatal(1, "model_tb: Q is still unknown after the read");
     $display("clk_to_q_ns = %.4f", change_ns - edge_ns);
     $display("split_mv = %.3f", macro.split_mv(row, code));
-    $display("read_word = 0x%04h", q);
     $finish;
   end
 

@@ -35,7 +35,6 @@ module reset_tb;
 
   always #(PERIOD_NS / 2) clk = !clk;
 
-  // Bits, not signals, are counted, so each output's x and z bits add up one by one.
   function automatic int unknown_bits(input logic [49:0] outputs);
     int count;
     count = 0;
