@@ -584,6 +584,45 @@ Timer delay by code (design review DR30)
    delay (fewer stacks against a detector nearer VDDL/2), which is what lets it track the
    cell.
 
+Model parameters from block simulations
+   The model bench and the trim bench take every parameter of ``rtl/sram16x16_model.sv`` from
+   three block simulations at the point being modelled (process, VDDL, temperature), all
+   through the sign-off header and netlist, so the column is the extracted one.
+
+   - A short run of the column bench (``benches/model_column.sp``, 25 ns) reads row 15, the
+     worst cell, holding 1 and then row 0 holding 0, with every cell of column 15 preset by
+     ``.ic``. The read of row 15 gives the stage delays: CLK to RDEN, RDEN to the read
+     wordline, the wordline to SAE at the default code, SAE to the amplifier's output, the
+     output to the level converter's flip and the flip to Q. Their sum is the run's clock to
+     Q. Each read gives the split at SAE and its slope, fitted from 30% of that split up to
+     SAE, and the start is the time at which the fitted line crosses zero. The model's split
+     at the default code is therefore the transistor split of the worst cell at that point.
+   - A timer run (``benches/model_timer.sp``) fires the replica at each of the eight codes,
+     with RDEN, PRE_N and SARST driven as the control block drives them and the SAE line
+     loaded by one column periphery and ``sram_colload``. The model's wordline-to-SAE delay at
+     code c is the column run's delay at the default code plus the timer run's delay at c less
+     its delay at the default code. No delay is interpolated between codes.
+   - Sixteen runs of the offset deck, one for each column, each with the kit's mismatch
+     sections and a seed of its own (7100 to 7115), give the signed offset of every column's
+     amplifier. They run once at the corner's own point and serve every point of its process.
+
+   Every column uses the figures of column 15, the drawn critical column farthest from the
+   wordline drivers, and rows between 0 and 15 take their slope and start on a straight line.
+   A nearer column fires its stack earlier, so this can only understate its split.
+
+Model against the transistors
+   The first timer run drove SARST and PRE_N from a single kit buffer each. SARST then fell
+   over 4 ns into the load of 16 amplifiers, and SAE, which waits for SARST low, came at the
+   same time at every code (1.99 to 2.00 ns after the replica wordline at ss_cold). The
+   control block drives both lines through two x16 inverters, so the bench now does the same,
+   and the codes then span 1.68 to 2.50 ns at ss_cold.
+
+   On the short column run at ss_cold (commit 7d2d843), the worst cell's split at codes 0, 4
+   and 7 was 124.8, 134.8 and 176.8 mV on the transistors against 117.4, 134.8 and 169.1 mV
+   in the model. The model is exact at the default code by construction and understates at
+   the others, because the timer bench gives code 0 a delay 0.14 ns shorter than the column
+   does.
+
 Trim procedure
 --------------
 
