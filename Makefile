@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules schematic-plots check test signoff macro macro-0v65 crossings mismatch-order clean
+.PHONY: all netlists generated layout layout-rules schematic-plots check test signoff macro macro-0v65 crossings mismatch-order timing clean
 
 all: netlists generated layout
 
@@ -116,6 +116,22 @@ build/mismatch/pattern.spice: scripts/gen_pattern.py | build/mismatch
 
 build/mismatch:
 	mkdir -p $@
+
+# INPUT TIMING
+# Outside CI. Setup, hold and the CLK phases for the datasheet, every corner at VDDL 0.72 V.
+# The record keeps signoff's output with the commit and the CPU and wall time of the run.
+TIMING_CONFIG := timing/sram16x16_timing.toml
+TIMING_JOBS ?= 2
+TIMING_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+TIMING_OUT := build/timing
+
+timing: all
+	mkdir -p $(TIMING_OUT)
+	command="signoff sim -j $(TIMING_JOBS) --out $(TIMING_OUT)/run --corner $(TIMING_CORNERS) --at vdd=0.72 $(TIMING_CONFIG) timing"; \
+	{ echo "$$command"; echo "commit $$(git describe --always --dirty), started $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+	  /usr/bin/time -f "%e s wall, %U s user, %S s system" $$command 2>&1; \
+	  echo "finished $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee $(TIMING_OUT)/timing.txt
+	test -s $(TIMING_OUT)/run/spec/values.csv
 
 clean:
 	rm -rf build
