@@ -7,6 +7,7 @@ sram16x16 input timing: address setup and hold, CLK high and low phases, data se
 
 * SEARCH
 * Searches 1 to 5 print setup_ns, hold_ns, high_min_ns, low_min_ns and d_setup_ns.
+* input_delay (ns) moves every A and D edge later.
 .param first_search=1 last_search=5 input_delay=0
 
 * SUPPLIES
@@ -102,9 +103,9 @@ while search le last_search
   end
   if search eq 2
     set figure = hold_ns
-    let low = -1.5
+    let low = -3
     let high = 1.5
-    let halvings = 7
+    let halvings = 8
   end
   if search eq 3
     set figure = high_min_ns
@@ -120,9 +121,9 @@ while search le last_search
   end
   if search eq 5
     set figure = d_setup_ns
-    let low = -1.5
-    let high = 1.5
-    let halvings = 7
+    let low = -1
+    let high = 3
+    let halvings = 8
   end
   let bracket_low = low
   let bracket_high = high
