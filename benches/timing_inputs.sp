@@ -109,7 +109,7 @@ while search le last_search
   end
   if search eq 3
     set figure = high_min_ns
-    let low = 0.2
+    let low = 0.12
     let high = 2.6
     let halvings = 7
   end
