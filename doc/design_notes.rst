@@ -1529,13 +1529,178 @@ Crossings after the third timing rebuild
    0.035 mV against 0.000011 to 0.0063 mV, all far inside the row) moved since that run,
    which used gear integration; the cause was not studied.
 
+Input timing
+------------
+
+Criteria of the input timing
+   The datasheet's setup, hold and CLK phase figures come from ``benches/timing_inputs.sp``,
+   which holds the circuit of the column bench (the drawn, extracted column 15, the load of
+   the other 15, decoder, timer and control) at trim code 4. Every input comes through a kit
+   buffer from VDD, and every time is taken between the 50% points of 0.1 ns ramps at the
+   buffer inputs, so the buffers' own delay largely cancels. Column 15 starts from the
+   checkerboard, so row 0 holds 0 and row 15 holds 1, and all four address bits switch
+   together between the two rows. The runs are at VDDL 0.72 V with each corner's VDD and
+   temperature.
+
+   An access passes when both of these hold:
+
+   - Q is within 10% of VDD of the value read, 10 ns after its CLK edge or at the next
+     rising edge if that comes first.
+   - At the end of the run every cell of column 15 keeps its data, with q - qb of the preset
+     sign and at least VDDL/2. After a write the written cell must hold the new value.
+
+   Each figure is the smallest time at which every access of its sequence passes. Edges are
+   10 ns apart unless the figure moves them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Sequence
+        - Time searched
+      * - setup_ns
+        - read row 0 at 2 ns, read row 15 at 12 ns, CLK high for 5 ns
+        - A moves to row 15 this long before the second edge
+      * - hold_ns
+        - the same reads, A at row 15 from 4 ns
+        - A returns to row 0 this long after the second edge (negative: before it)
+      * - high_min_ns
+        - read row 15 at 2 ns, then row 0, A moving at 4 ns
+        - both CLK high phases
+      * - low_min_ns
+        - read row 15 at 2 ns with CLK high for 8 ns, then row 0, A moving at 4 ns
+        - CLK low phase before the second edge
+      * - d_setup_ns
+        - read row 0 at 2 ns, then WEN low and a write of 0 into row 15 at 12 ns
+        - D falls this long before the second edge
+
+   The 8 ns high phase of the low-phase sequence outlasts the 7 ns of latch_reopen, so the
+   first access has ended when CLK falls. The low phase then covers the latches reopening,
+   the new address passing them and its decode. Setup is taken with the address rising to
+   row 15 and hold with it falling back to row 0, so both judge the read of the worst cell.
+   The two use opposite edges of the input path and can add up to less than zero. The
+   opposite directions, CEN and WEN timing, D hold, single address bits, other codes and
+   supplies, and mismatch are not run.
+
+   Each search halves a bracket 7 or 8 times, which leaves 16 to 20 ps. After the halvings
+   an end of the bracket that no run has confirmed is run as well. Without a failing and a
+   passing run nothing is printed, so a figure outside its bracket shows as a missing figure.
+   The search assumes one boundary inside the bracket and does not check it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Bracket (ns)
+        - Halvings
+        - Resolution (ps)
+      * - setup_ns
+        - -0.5 to 3.5
+        - 8
+        - 15.6
+      * - hold_ns
+        - -3 to 1.5
+        - 8
+        - 17.6
+      * - high_min_ns
+        - 0.12 to 2.6
+        - 7
+        - 19.4
+      * - low_min_ns
+        - 0.2 to 4.2
+        - 8
+        - 15.6
+      * - d_setup_ns
+        - -1 to 3
+        - 8
+        - 15.6
+
+   ``tests/test_timing_inputs.py`` runs the same searches around an ideal register and checks
+   that setup and hold follow a known shift of the address edges in both directions, that a
+   boundary outside both brackets and a cell that loses its data print no figure, and that a
+   garbled figure is refused.
+
+Input timing, run of 2026-12-25
+   A first run on commit 62d091b was stopped after the hold search at ss_cold passed at its
+   lower end of -1.5 ns. The hold bracket now starts at -3 ns, and the data setup bracket,
+   which the same input delay moves, runs from -1 to 3 ns.
+
+   ``make timing`` (``signoff sim -j 2 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at
+   vdd=0.72`` on ``timing/sram16x16_timing.toml``) on commit fbe49ae ran from 13:56 to
+   14:22 UTC and took 1,567 s of wall time and 2,659 s of CPU time (44.3 minutes), with other
+   work sharing the 8 cores. Its high-phase search at ff_hot passed at the bracket's lower
+   end of 0.2 ns and printed nothing. The bracket now starts at 0.12 ns, the shortest pulse
+   that the 0.1 ns ramps make, and ``make timing TIMING_CORNERS=ff_hot
+   TIMING_OUT=build/timing_ff_hot`` on commit 2832579 (with only the README and these notes
+   uncommitted) ran ff_hot again in 511 s of wall and 512 s of CPU time. It gave the same
+   four other figures to the digit. The table holds the figures as printed, in ns, each the
+   passing end of its last bracket.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Setup (A)
+        - Hold (A)
+        - CLK high min
+        - CLK low min
+        - Setup (D, write)
+      * - tt
+        - 0.844
+        - -1.031
+        - 0.331
+        - 1.419
+        - 0.859
+      * - ss_cold
+        - 1.859
+        - -1.910
+        - 0.650
+        - 2.903
+        - 1.953
+      * - ff_hot
+        - 0.469
+        - -0.627
+        - 0.198 (second run)
+        - 0.825
+        - 0.469
+      * - sf_cold
+        - 1.063
+        - -1.084
+        - 0.406
+        - 1.809
+        - 1.078
+      * - fs_hot
+        - 0.688
+        - -0.996
+        - 0.331
+        - 1.122
+        - 0.688
+
+   The datasheet takes the largest of each column: an address setup of 1.86 ns, a hold of
+   -0.63 ns, a CLK high phase of 0.65 ns, a CLK low phase of 2.90 ns and a D setup of
+   1.95 ns, all at ss_cold except the hold (ff_hot). The hold is negative at every corner, so
+   the address may leave 0.63 to 1.91 ns before the edge. The input inverters of each latch
+   thus delay the address by more than the enable takes to close it, which suggests that
+   much of the setup at ss_cold is that delay. The setup was not split into its parts. Setup
+   and hold add up to -0.02 to -0.31 ns, because they use opposite edges of the input path.
+   Until the opposite directions are run, the datasheet should not read these two as a
+   window.
+
+   The high phase is short because the access is self-timed from the edge. The low phase was
+   measured after a high phase that outlasts the access, so a cycle shorter than the access
+   (latches reopen 6.5 ns after the edge at ss_cold) is not covered by the sum of the two.
+
+
 Measurements
 ------------
 
 ngspice control language
    ``$r.q`` reads ``.q`` as part of the variable name (``{$r}.q`` works), ``vector(16)``
    holds 0 to 15, not zeros, a parameter named ``ln`` collides with the function, and a
-   netlist ``.meas`` result is not visible inside ``.control``.
+   netlist ``.meas`` result is not visible inside ``.control``. A ``let`` in a transient's
+   plot does not see the vectors of the plot that a search keeps its state in, which the input
+   timing bench reads as ``{$store}.name``, and a negative ``.csparam`` value is read as a
+   device line, so its tests shift the inputs only later.
 
 Preset of an extracted column
    The extracted column is flat, so a storage node that the schematic names

@@ -142,13 +142,16 @@ make check
 ```
 
 Runs outside CI, whose results are recorded in the design notes: the whole macro at VDDL
-0.65 V, the corner crossings judged by `signoff run`, and the timing-order and power-up rows
-with 20 mismatch samples at ss_cold and ff_hot (about 70 minutes on three cores):
+0.65 V, the corner crossings judged by `signoff run`, the timing-order and power-up rows
+with 20 mismatch samples at ss_cold and ff_hot (about 70 minutes on three cores), and the
+input timing for the datasheet (setup, hold and the CLK phases at every corner at VDDL
+0.72 V, about 26 minutes on two cores):
 
 ```
 make macro-0v65
 make crossings
 make mismatch-order
+make timing
 ```
 
 ## Tools
