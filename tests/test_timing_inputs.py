@@ -1,6 +1,7 @@
 import pathlib
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -94,6 +95,21 @@ def test_a_lost_cell_fails_every_transient(tmp_path):
     log = run_deck(tmp_path, 0.3, flipped)
     assert "passes" not in log
     assert figures_from_log(log) == {}
+
+
+# CONFIGURATION
+
+def test_timing_runs_the_signed_off_circuit():
+    with open(ROOT / "signoff" / "sram16x16.toml", "rb") as handle:
+        main = tomllib.load(handle)
+    with open(ROOT / "timing" / "sram16x16_timing.toml", "rb") as handle:
+        timing = tomllib.load(handle)
+    assert timing["include"] == main["include"]
+    assert timing["library"] == main["library"]
+    assert timing["cell"] == main["cell"]
+    assert timing["spice"] == main["spice"]
+    assert "spec" not in timing
+    assert [bench["deck"] for bench in timing["bench"]] == ["benches/timing_inputs.sp"]
 
 
 # GARBLED RESULTS
