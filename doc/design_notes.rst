@@ -1251,11 +1251,18 @@ Integration settings of the macro deck (design review DR29)
    falls back to dynamic gmin stepping, against 27 ms an iteration in the transient (143 s
    for 5,297 iterations). That is about 5 CPU minutes over the CI's five macro runs. A
    start from the presets alone (``uic``) ran the same 150 ns in 163 CPU seconds against
-   209 s, with 5,491 transient iterations against 5,297. No whole-pattern run was made with
-   it, so its errors, clock to Q and power are unknown and it is not adopted. With itl1 at
+   209 s, with 5,491 transient iterations against 5,297. With itl1 at
    400 or 1,000 the first Newton attempt still failed and gmin stepping followed, and with
    gminsteps=0 source stepping failed, so the solver's own options do not shorten it. More
    preset nodes were not tried.
+
+   The start from the presets was then run over the whole pattern (``signoff sim`` of the
+   macro deck with ``uic`` added, on the tree of commit 9899329, 2026-12-25, beside four
+   other simulations). At tt it read back with 0 errors, clock to Q 1.8411 ns and 279.84 uW
+   in 986 CPU seconds. At ss_cold it read back with 0 errors, 4.8780 ns and 232.02 uW in
+   832 s. Against the same deck without ``uic`` (1.8414 ns and 279.81 uW at tt, 4.8838 ns and
+   232.15 uW at ss_cold, in the CI of commit c2c5799) clock to Q moved by 0.02% and 0.12% and
+   power by 0.01% and 0.06%, so the macro deck now starts from its presets.
 
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
