@@ -128,10 +128,11 @@ def run_flow(work, cores):
     logs = Path(variables["LOG_DIR"])
     results = Path(variables["RESULTS_DIR"])
 
+    # Yosys's abc can hang under a long TMPDIR when TERM is unset, as it may be in CI.
     log = work / "flow.log"
     with open(log, "w") as handle:
         status = subprocess.run(make + [str(logs / "6_report.log")], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
+                                stderr=subprocess.STDOUT, env=dict(os.environ, TMPDIR="/tmp")).returncode
     if status:
         raise FlowError(f"the flow stopped with status {status}; the end of {log}:\n{_tail(log)}")
 
