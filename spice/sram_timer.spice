@@ -7,18 +7,29 @@
 xwd RDEN WREN RWLR VDDL VSS sram_wldrvr
 
 * REPLICA BITLINE
-* A column's precharge devices and the extracted bitline wire (22.45 fF). The 4 um PMOS on
-* the replica wordline restores it as soon as the stacks turn off, well before the next edge.
 xpre rbl rblb PRE_N VSS VSS VDDL VSS sram_colper
 xmpre rbl RWLR VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 xcrbl rbl VSS cparasitic c=22.45f
 xcrblb rblb VSS cparasitic c=10.3f
 
+* PMOS BLEEDER
+* Holds back the discharge most where PMOS is strong against NMOS (sf), where the sense
+* enable PMOS would otherwise fire early, and least at fs. Much wider, it stalls the replica
+* at sf_cold at the higher codes.
+xmbleed rbl VSS VDDL VDDL sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
+
+* WRITE PULL-DOWN
+* WREN adds about eight stacks' current in a write, so DONE ends a write about as early as
+* before the rework. Without it the slower replica ended writes 0.56 ns later at ss_cold,
+* past the 7 ns for the latches to reopen.
+xmwr rbl WREN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=1
+
 * REPLICA STACKS
-* 12 + 3 x (7 - code) stacks: a higher code enables fewer and fires later
+* 23 + (7 - code) stacks, so code 0 fires first, one stack (about 2 to 6 mV of split) a
+* step. Three more with their gates off bring the wordline load to 33 stacks.
 xgi0 TRIM0 g0 VDDL VSS sram_inv
 xgi1 TRIM1 g1 VDDL VSS sram_inv
-xgi2 TRIM2 g2 VDDL VSS sram_inv4
+xgi2 TRIM2 g2 VDDL VSS sram_inv
 xs0 rbl RWLR VDDL VSS sram_rstack
 xs1 rbl RWLR VDDL VSS sram_rstack
 xs2 rbl RWLR VDDL VSS sram_rstack
@@ -31,49 +42,48 @@ xs8 rbl RWLR VDDL VSS sram_rstack
 xs9 rbl RWLR VDDL VSS sram_rstack
 xs10 rbl RWLR VDDL VSS sram_rstack
 xs11 rbl RWLR VDDL VSS sram_rstack
-xs12 rbl RWLR g0 VSS sram_rstack
-xs13 rbl RWLR g0 VSS sram_rstack
-xs14 rbl RWLR g0 VSS sram_rstack
-xs15 rbl RWLR g1 VSS sram_rstack
-xs16 rbl RWLR g1 VSS sram_rstack
-xs17 rbl RWLR g1 VSS sram_rstack
-xs18 rbl RWLR g1 VSS sram_rstack
-xs19 rbl RWLR g1 VSS sram_rstack
-xs20 rbl RWLR g1 VSS sram_rstack
-xs21 rbl RWLR g2 VSS sram_rstack
-xs22 rbl RWLR g2 VSS sram_rstack
-xs23 rbl RWLR g2 VSS sram_rstack
-xs24 rbl RWLR g2 VSS sram_rstack
-xs25 rbl RWLR g2 VSS sram_rstack
+xs12 rbl RWLR VDDL VSS sram_rstack
+xs13 rbl RWLR VDDL VSS sram_rstack
+xs14 rbl RWLR VDDL VSS sram_rstack
+xs15 rbl RWLR VDDL VSS sram_rstack
+xs16 rbl RWLR VDDL VSS sram_rstack
+xs17 rbl RWLR VDDL VSS sram_rstack
+xs18 rbl RWLR VDDL VSS sram_rstack
+xs19 rbl RWLR VDDL VSS sram_rstack
+xs20 rbl RWLR VDDL VSS sram_rstack
+xs21 rbl RWLR VDDL VSS sram_rstack
+xs22 rbl RWLR VDDL VSS sram_rstack
+xs23 rbl RWLR g0 VSS sram_rstack
+xs24 rbl RWLR g1 VSS sram_rstack
+xs25 rbl RWLR g1 VSS sram_rstack
 xs26 rbl RWLR g2 VSS sram_rstack
 xs27 rbl RWLR g2 VSS sram_rstack
 xs28 rbl RWLR g2 VSS sram_rstack
 xs29 rbl RWLR g2 VSS sram_rstack
-xs30 rbl RWLR g2 VSS sram_rstack
-xs31 rbl RWLR g2 VSS sram_rstack
-xs32 rbl RWLR g2 VSS sram_rstack
+xs30 rbl RWLR VSS VSS sram_rstack
+xs31 rbl RWLR VSS VSS sram_rstack
+xs32 rbl RWLR VSS VSS sram_rstack
+
+* SENSE ENABLE
+* NOR of the replica bitline and SARST, driving the SAE line in one stage, so the replica's
+* discharge and not a buffer chain sets most of the delay. SARST keeps SAE low in a write
+* and pulls it down once the amplifiers are back in reset. The rbl NMOS only holds SAE low
+* until the discharge, so it is small and fights the PMOS little.
+xmsr sae_p SARST VDDL VDDL sg13_lv_pmos w=96u l=0.13u ng=24 m=1
+xmsd SAE rbl sae_p VDDL sg13_lv_pmos w=96u l=0.13u ng=24 m=1
+xmsn SAE rbl VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 m=1
+xmsrn SAE SARST VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 
 * DETECTOR
-* NAND2 with tied inputs for a higher threshold, still near 0.15 V at ss_cold
+* Drives only the sense enable copy below
 xdet0 rbl rbl det VDDL VSS sram_nand2x4
 xdet1 rbl rbl det VDDL VSS sram_nand2x4
 xdet2 rbl rbl det VDDL VSS sram_nand2x4
 xdet3 rbl rbl det VDDL VSS sram_nand2x4
 
-* SENSE ENABLE
-* Gated by SARST, so SAE stays low in a write and falls only after the amplifiers are back
-* in reset. The x16 sarst_n inverter keeps that fall, and so DONE, inside the period.
-xsrn SARST sarst_n VDDL VSS sram_inv16
-xsg0 det sarst_n sae_n VDDL VSS sram_nand2x4
-xsg1 det sarst_n sae_n VDDL VSS sram_nand2x4
-xsg2 det sarst_n sae_n VDDL VSS sram_nand2x4
-xsd0 sae_n SAE VDDL VSS sram_inv16
-xsd1 sae_n SAE VDDL VSS sram_inv16
-xsd2 sae_n SAE VDDL VSS sram_inv16
-
 * SENSE ENABLE COPY
-* Ends writes. Half the real NAND stage into three quarters of a third of the SAE line's
-* load, so DONE comes slightly early and the latches reopen inside 7 ns after a write.
+* Ends writes. A NAND stage and an x16 inverter into three quarters of a third of the SAE
+* line's load, so DONE comes slightly early and the latches reopen inside 7 ns after a write.
 * WREN enables it, so it stays off in a read.
 xcg0 det WREN saec_n VDDL VSS sram_nand2x4
 xcg1 det WREN saec_n VDDL VSS sram_nand2
