@@ -584,6 +584,155 @@ Timer delay by code (design review DR30)
    delay (fewer stacks against a detector nearer VDDL/2), which is what lets it track the
    cell.
 
+Timer rework for tracking (design review DR30)
+   We reworked the timer so that the replica's discharge sets most of the time from RWLR
+   to SAE. Before, the worst cell's split at the default code spread from 111.1 mV
+   (sf_cold) to 170.9 mV (fs_hot) at VDDL 0.72 V, and the replica fault moved the model's
+   split at tt by only 2.1 mV. The figures below come from the model bench's two decks
+   (``benches/model_column.sp`` and ``benches/model_timer.sp``), run through the functions
+   of ``sram_meas.model_blocks`` on copies of the timer netlist at VDDL 0.72 V and each
+   corner's process and temperature, on the tree of commit 7d2d843 on 2026-12-25. Only the
+   adopted netlist was committed (commit c756e1d). The split is the worst cell's at code
+   4, and the last column gives the split at tt and VDDL 0.8 V, clean and with both
+   devices of ``sram_rstack`` 1 um wide. Its last pair comes from ``signoff sim
+   signoff/sram16x16.toml model --corner tt`` on commit c756e1d and on a copy with
+   ``tests/faults/replica_strength.patch`` applied (46 s each), the others from the short
+   run alone.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Timer
+        - tt
+        - ss_cold
+        - ff_hot
+        - sf_cold
+        - fs_hot
+        - tt at 0.8 V, clean and fault
+      * - before: 21 stacks at code 4, tied NAND detector, NAND and x16 SAE buffer
+        - 137.7 mV
+        - 134.8 mV
+        - 139.5 mV
+        - 111.1 mV
+        - 170.9 mV
+        - 159.7, 157.6 mV
+      * - 30 stacks, 3.5 um PMOS bleeder, eight NAND2x4 and seven x16 in the SAE buffer
+        - 140.4 mV
+        - 144.4 mV
+        - 139.4 mV
+        - 141.1 mV
+        - 163.8 mV
+        - 159.3, 153.1 mV
+      * - 20 stacks, NOR of the replica bitline and SARST driving SAE
+        - 114.9 mV
+        - 112.9 mV
+        - 116.1 mV
+        - 91.3 mV
+        - 142.5 mV
+        - 133.7, 118.3 mV
+      * - adopted: 26 stacks, 96 um NOR, 2.6 um bleeder, 2 um write pull-down
+        - 131.3 mV
+        - 141.8 mV
+        - 124.2 mV
+        - 137.9 mV
+        - 146.3 mV
+        - 146.24, 119.31 mV
+
+   In the adopted timer the replica bitline reaches VDDL/2 after 46% (ss_cold) to 55%
+   (ff_hot) of the time from RWLR to SAE, against 29% to 33% before, and the NOR's PMOS
+   keeps switching as the bitline falls further. Each code step adds or removes one stack
+   and moves the split by 2.2 to 6.2 mV (the model's slope times each code's delay), with
+   code 0 the fastest. Failures met on the way:
+
+   - A single x16 inverter as the detector, into the four gating NAND gates, only rose
+     once the replica bitline was near 0.1 V at ss_cold. RWLR to SAE took 3.1 ns and the
+     split reached 230 mV with 16 stacks and 150 fF added. At 0.72 V and -20 C the
+     detector's PMOS is barely on until the input falls well past its DC threshold
+     (0.37 V).
+   - The replica bitline's wire is a cparasitic, which the kit scales by 1.1 at the
+     ss_cold capacitance corner and by 0.9 at ff_hot, while the extracted bitline's wire
+     is plain capacitance. A plain capacitor fails the netlist test, which admits only
+     kit devices, so the wire stays a cparasitic. Beside the NOR's 96 um and the
+     detector's 38 um of gate on the line, the change back to it, together with the write
+     pull-down below, moved the split by at most 1.5 mV.
+   - With the buffer chain, the detector and the SAE buffer still took about 60% of the
+     split at every corner (the SAE buffer alone 50 mV at tt and 63 mV at fs_hot). They
+     follow the PMOS, so fs_hot stayed 19 to 24 mV above the rest, and the fault moved the
+     split at tt by only 6.2 mV, because it leaves every gate stage as it was. Three gate
+     stages take about 1.4 ns at ss_cold, against the 2.0 ns that clock to Q leaves for
+     RWLR to SAE, so no chain of three stages lets the replica dominate.
+   - The one-stage NOR's switching point follows the PMOS's strength, so sf_cold fell to
+     91.3 mV. A PMOS bleeder from VDDL to the replica bitline slows the discharge most
+     where PMOS is strong. A 3 um bleeder against 20 stacks raised sf_cold to 259.7 mV
+     and stalled code 7 there, so the bleeder stays at 2.6 um against 26 stacks.
+   - At fs_hot the split stays highest and at ff_hot lowest, both hot, about 22 mV apart.
+     A 3.2 um bleeder against 26 stacks, in place of 2.6 um against 24, lifted sf_cold by
+     11.6 mV and moved fs_hot and ff_hot by under 3 mV, so that gap was not closed.
+   - The slower replica fired the detector, and so the DONE that ends a write, 0.56 ns
+     later at ss_cold (1.61 against 1.06 ns after RWLR at code 4, timer bench with WREN
+     in place of RDEN), where the latches already reopened 6.545 ns after the edge. A
+     2 um NMOS on WREN now pulls the replica bitline down beside the stacks in a write.
+     The detector then fires 1.06 ns after RWLR at ss_cold, 0.48 ns at tt, 0.25 ns at
+     ff_hot, 0.76 ns at sf_cold and 0.35 ns at fs_hot, against 1.06, 0.50, 0.27, 0.65 and
+     0.40 ns before the rework.
+
+   The trim command bench (``signoff sim signoff/sram16x16.toml trim --corner C``, commit
+   c756e1d, 2026-12-25, two runs at once) met every row it judges at VDDL 0.72 V:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Picked code
+        - Clock to Q, picked and code 4
+        - Split, picked and code 4
+        - Replica lead
+        - Precharge wait
+        - Latches open
+        - Write margin
+      * - ss_cold
+        - 2
+        - 4.752, 4.892 ns
+        - 122.43, 131.00 mV
+        - 0.0138 ns
+        - 0.925 ns
+        - 6.463 ns
+        - 2.443 ns
+      * - sf_cold
+        - 6
+        - 3.653, 3.444 ns
+        - 145.64, 128.82 mV
+        - 0.0099 ns
+        - 0.484 ns
+        - 4.744 ns
+        - 1.531 ns
+
+   Both read the pattern back with 0 errors at both codes and took 1,286 and 1,416 CPU
+   seconds. The same runs also simulated VDDL 0.65 V at their own process, where no row is
+   judged, and there SAE never rose in cycle 20 (19 errors at ss_cold and at sf_cold). The
+   bleeder holds the weak stacks back at 0.65 V and -20 C, and on the timer bench at
+   ss_cold and 0.65 V the replica bitline reached VDDL/2 within the 8 ns window only at
+   codes 0 and 1, against codes 0 to 6 before the rework. At tt and 0.65 V the short run
+   gives 120.3 mV and 4.007 ns at code 4, against 119.1 mV and 3.932 ns before.
+
+   The control bench (``signoff sim signoff/sram16x16.toml ctrl --corner C``, commit
+   c756e1d) missed no read at codes 0 and 7 and left PRE_N at 0.409 mV (ss_cold) and
+   0.182 mV (ff_hot) one period after power-up. Its smallest time from SAE to DONE fell
+   from 100 to 80 ps at ff_hot and stayed 540 ps at ss_cold. We did not run the control
+   bench at the other three corners, the trim bench at tt, ff_hot and fs_hot, the macro,
+   the crossings or the mismatch run.
+
+   Known weaknesses of the adopted timer, to be weighed before it is built:
+
+   - SAE rises more slowly, because one stage drives the line as the replica bitline
+     falls. It takes 0.79 ns from 10% to 90% at ss_cold against 0.52 ns before, and 0.26
+     to 0.70 ns at the other corners. The split is taken at SAE's midpoint, and the
+     amplifier's offset was characterised with a sharper enable.
+   - At ss_cold the short run reads 141.8 mV at row 15 and 130.1 mV at row 0, a gap of
+     11.7 mV against 2.8 mV before.
+   - ff_hot sits 0.8 mV under 125 mV and the fault's split 0.69 mV under 120 mV, so one
+     stack more or less moves one of them across.
+
 Trim procedure
 --------------
 
