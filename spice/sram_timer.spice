@@ -19,9 +19,8 @@ xcrblb rblb VSS cparasitic c=10.3f
 xmbleed rbl VSS VDDL VDDL sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
 
 * WRITE PULL-DOWN
-* WREN adds about eight stacks' current in a write, so DONE ends a write about as early as
-* before the rework. Without it the slower replica ended writes 0.56 ns later at ss_cold,
-* past the 7 ns for the latches to reopen.
+* In a write WREN pulls the replica bitline down beside the stacks, so DONE still ends the
+* write early enough for the input latches to reopen within 7 ns at ss_cold.
 xmwr rbl WREN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 
 * REPLICA STACKS
