@@ -712,8 +712,10 @@ Timer rework for tracking (design review DR30)
    judged, and there SAE never rose in cycle 20 (19 errors at ss_cold and at sf_cold). The
    bleeder holds the weak stacks back at 0.65 V and -20 C, and on the timer bench at
    ss_cold and 0.65 V the replica bitline reached VDDL/2 within the 8 ns window only at
-   codes 0 and 1, against codes 0 to 6 before the rework. At tt and 0.65 V the short run
-   gives 120.3 mV and 4.007 ns at code 4, against 119.1 mV and 3.932 ns before.
+   codes 0 and 1, against codes 0 to 6 before the rework. At tt and 0.65 V, where the
+   stretch row function_0v65 is judged, the trim bench (``--corner tt --at vdd=0.65``,
+   333 CPU seconds) read the pattern back with 0 errors at code 4, with clock to Q
+   4.069 ns and a split of 113.7 mV, against 3.981 ns and 116.8 mV in the CI of c2c5799.
 
    The control bench (``signoff sim signoff/sram16x16.toml ctrl --corner C``, commit
    c756e1d) missed no read at codes 0 and 7 and left PRE_N at 0.409 mV (ss_cold) and
