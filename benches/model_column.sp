@@ -10,13 +10,15 @@ vvddl vddl 0 {vdd}
 vvdd vddh 0 {vddh}
 
 * STIMULUS
-* Edges at 5 and 15 ns: a read of row 15 (the worst cell, holding 1), then of row 0 (holding 0).
-* The address moves 0.5 ns after the first edge.
+* Edges at 5 and 15 ns: a read of row 0 (holding 0), then of row 15 (the worst cell, holding
+* 1). The worst cell is read right after the other bitline was discharged, as in the
+* pattern's read-all phase, which gives it the smaller split. The address moves 0.5 ns after
+* the first edge.
 vclk_s clk_s 0 pwl(0 0 4.95n 0 5.05n {vddh} 7.95n {vddh} 8.05n 0
 + 14.95n 0 15.05n {vddh} 17.95n {vddh} 18.05n 0)
 vcen_s cen_s 0 0
 vwen_s wen_s 0 {vddh}
-va_s a_s 0 pwl(0 {vddh} 5.45n {vddh} 5.55n 0)
+va_s a_s 0 pwl(0 0 5.45n 0 5.55n {vddh})
 vd_s d_s 0 0
 
 * INPUT BUFFERS
@@ -70,9 +72,10 @@ xlq15 ql15 q15 vddh 0 sg13g2_buf_2
 xcq15 q15 0 cparasitic c=10f
 
 * INITIAL STATES
-* Enable latches clear, Q low, and column 15 holding the checkerboard (1 in odd rows).
+* Enable latches clear, Q high, and column 15 holding the checkerboard (1 in odd rows), so
+* both reads turn Q over.
 .ic v(rden)=0 v(xctrl.rdenb)={vdd} v(wren)=0 v(xctrl.wrenb)={vdd}
-.ic v(xp15.xlc.hold)={vddh} v(xp15.xlc.holdb)=0
+.ic v(xp15.xlc.hold)=0 v(xp15.xlc.holdb)={vddh}
 .ic v(xcol.xc0_q)=0 v(xcol.xc0_qb)={vdd} v(xcol.xc1_q)={vdd} v(xcol.xc1_qb)=0
 .ic v(xcol.xc2_q)=0 v(xcol.xc2_qb)={vdd} v(xcol.xc3_q)={vdd} v(xcol.xc3_qb)=0
 .ic v(xcol.xc4_q)=0 v(xcol.xc4_qb)={vdd} v(xcol.xc5_q)={vdd} v(xcol.xc5_qb)=0

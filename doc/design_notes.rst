@@ -589,9 +589,11 @@ Model parameters from block simulations
    three block simulations at the point being modelled (process, VDDL, temperature), all
    through the sign-off header and netlist, so the column is the extracted one.
 
-   - A short run of the column bench (``benches/model_column.sp``, 25 ns) reads row 15, the
-     worst cell, holding 1 and then row 0 holding 0, with every cell of column 15 preset by
-     ``.ic``. The read of row 15 gives the stage delays: CLK to RDEN, RDEN to the read
+   - A short run of the column bench (``benches/model_column.sp``, 25 ns) reads row 0
+     holding 0 and then row 15, the worst cell, holding 1, with every cell of column 15
+     preset by ``.ic``. The worst cell is thus read right after the other bitline was
+     discharged, as in the pattern's read-all phase. The read of row 15 gives the stage
+     delays: CLK to RDEN, RDEN to the read
      wordline, the wordline to SAE at the default code, SAE to the amplifier's output, the
      output to the level converter's flip and the flip to Q. Their sum is the run's clock to
      Q. Each read gives the split at SAE and its slope, fitted from 30% of that split up to
@@ -617,8 +619,8 @@ Model against the transistors
    control block drives both lines through two x16 inverters, so the bench now does the same,
    and the codes then span 1.68 to 2.50 ns at ss_cold.
 
-   On the short column run at ss_cold (commit 7d2d843), the worst cell's split at codes 0, 4
-   and 7 was 124.8, 134.8 and 176.8 mV on the transistors against 117.4, 134.8 and 169.1 mV
+   On the short column run at ss_cold (commit 7d2d843, with the timer before its rework and
+   row 15 read first), the worst cell's split at codes 0, 4 and 7 was 124.8, 134.8 and 176.8 mV on the transistors against 117.4, 134.8 and 169.1 mV
    in the model. The model is exact at the default code by construction and understates at
    the others, because the timer bench gives code 0 a delay 0.14 ns shorter than the column
    does.
@@ -773,6 +775,18 @@ Timer rework for tracking (design review DR30)
      11.7 mV against 2.8 mV before.
    - ff_hot sits 0.8 mV under 125 mV and the fault's split 0.69 mV under 120 mV, so one
      stack more or less moves one of them across.
+
+The worst read of the pattern
+   With the reworked timer the trim bench (commit 3e4c8d8, 2026-12-25) picked code 3 at
+   ff_hot, where the model gave 121.55 mV at VDDL 0.72 V and 85 C, and the column bench
+   then read 119.8 mV at that code, under the split row. The short run had read row 15
+   first, after an idle cycle, and row 0 second. Over the pattern at ff_hot and tt the
+   smallest splits came from reads in the read-all phase and the tail, each right after a
+   read of a row holding the opposite value (row 6 after row 3: 119.80 mV at ff_hot and
+   121.13 mV at tt), 2 to 6 mV under the first read of row 15. The short run now reads row 0
+   first and row 15 after it. At ff_hot, codes 3 and 4, row 15 then reads 119.81 and
+   122.61 mV, against 119.80 and 122.54 mV for the whole pattern, so the model no longer
+   overstates the worst read there.
 
 Trim procedure
 --------------

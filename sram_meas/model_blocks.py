@@ -20,8 +20,8 @@ DEFAULT_CODE = 4
 COLUMNS = 16
 PERIOD_NS = 10.0
 
-# Edges of the short column run: reads of row 15, then row 0.
-READ_EDGES_NS = {15: 5.0, 0: 15.0}
+# Edges of the short column run: reads of row 0, then row 15.
+READ_EDGES_NS = {0: 5.0, 15: 15.0}
 STORED = {15: 1, 0: 0}
 
 # The split slope is fitted from this share of the split at SAE up to SAE itself, where the
