@@ -15,8 +15,11 @@ xcrblb rblb VSS cparasitic c=10.3f
 * PMOS BLEEDER
 * Holds back the discharge most where PMOS is strong against NMOS (sf), where the sense
 * enable PMOS would otherwise fire early, and least at fs. Much wider, it stalls the replica
-* at sf_cold at the higher codes.
-xmbleed rbl VSS VDDL VDDL sg13_lv_pmos w=2.6u l=0.13u ng=1 m=1
+* at sf_cold at the higher codes. SAE and WREN turn it off once a read has fired and for the
+* whole of a write, since its current against the stacks cost about 20 uW at tt. The two in
+* series match the strength of the single 2.6 um device they replace.
+xmbleed rbl SAE bleed VDDL sg13_lv_pmos w=5.6u l=0.13u ng=2 m=1
+xmbleedw bleed WREN VDDL VDDL sg13_lv_pmos w=5.6u l=0.13u ng=2 m=1
 
 * WRITE PULL-DOWN
 * In a write WREN pulls the replica bitline down beside the stacks, so DONE still ends the
