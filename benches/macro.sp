@@ -108,9 +108,10 @@ xcq15 q15 0 cparasitic c=10f
 * RUN
 * The macro loosens the project's reltol, because the column bench carries the timing and
 * split rows. At tt and ss_cold it reads back the same, within 2% in clock to Q and power.
+* 7e-4 aborted at a CLK edge once the timer was reworked, so it runs at 5e-4.
 * It starts from the presets (uic), since the operating point of the whole macro falls back
 * to gmin stepping and took about a minute of every run.
-.options reltol=7e-4
+.options reltol=5e-4
 .tran 50p {pattern_stop} 0 200p uic
 * The power window and supplies reach the control section as vectors. The measures sit
 * there too, since netlist .meas cards make ngspice run the whole transient a second time

@@ -788,6 +788,37 @@ The worst read of the pattern
    122.61 mV, against 119.80 and 122.54 mV for the whole pattern, so the model no longer
    overstates the worst read there.
 
+Bleeder current and the power row
+   The timer as first reworked (commit c756e1d) raised the macro's power at tt from 279.84
+   to 299.83 uW against the 300 uW row (macro deck with ``uic``, 2026-12-25). Its bleeder, a
+   2.6 um PMOS always on from VDDL to the replica bitline, fought the stacks from the
+   discharge until the replica wordline fell, in reads and in writes. On the timer bench at
+   tt and VDDL 0.8 V, with RDEN held for the whole 8 ns run, one access drew 1.96 pC from
+   VDDL with the bleeder and 1.32 pC without it.
+
+   The bleeder is now two 5.6 um PMOS in series, one gated by SAE and one by WREN (commit
+   9784210), so it stops once a read has fired and stays off in a write, while it still holds
+   the discharge back until SAE. A single device gated by the detector output changed the
+   timing at ss_cold (167.9 mV at code 4 against 133.3 mV), because the detector trips before
+   the NOR there. Two 5.2 um devices left sf_cold 6 mV low and two 6.4 um devices raised
+   every corner by 4 to 15 mV. With two 5.6 um devices the short column run at VDDL 0.72 V
+   and code 4 reads 128.35 mV at tt, 136.09 mV at ss_cold, 124.35 mV at ff_hot, 131.07 mV at
+   sf_cold and 145.50 mV at fs_hot, against 125.85, 133.26, 122.61, 130.09 and 142.39 mV with
+   the ungated 2.6 um device. The model bench at tt and 0.8 V reads 143.85 mV, and 118.93 mV
+   with the replica strength fault planted, which the row at 120 mV catches.
+
+Calibration that refuses a code
+   With the gated bleeder the trim bench at ss_cold (commit 9784210, before this change)
+   picked code 2, where the model's smallest split lay at VDDL 0.72 V and 85 C. The worst
+   cell read 118.85 mV there on the extracted column against the model's 120.75 mV. The
+   column bench at ss_cold itself (-20 C) read 124.66 mV and met the row, but the chip would
+   have kept a code that misses the threshold at the hot end of its range. The trim bench
+   now refuses a code whose calibration run reads under the threshold and lets the
+   procedure pick again without it. At ss_cold it then refuses code 2 and keeps code 3,
+   whose worst cell reads 122.05 mV at 85 C against the model's 123.36 mV. The refusal is
+   tested on the synthetic pass maps with a stand-in for the calibration run
+   (``tests/test_trim_bench.py``).
+
 Trim procedure
 --------------
 
@@ -1428,6 +1459,17 @@ Integration settings of the macro deck (design review DR29)
    832 s. Against the same deck without ``uic`` (1.8414 ns and 279.81 uW at tt, 4.8838 ns and
    232.15 uW at ss_cold, in the CI of commit c2c5799) clock to Q moved by 0.02% and 0.12% and
    power by 0.01% and 0.06%, so the macro deck now starts from its presets.
+
+   After the timer rework (ungated bleeder, commit c756e1d) the macro deck at 7e-4 with
+   ``uic`` stopped at tt at 481 ns, time step too small at the CLK input buffer, the trouble
+   that 1e-3 had met before. With the gated bleeder (commit 9784210, copies of the deck run
+   with ``signoff sim`` on 2026-12-25, six runs sharing the cores) 7e-4 without ``uic`` read
+   back at tt with 0 errors, 1.8275 ns and 291.56 uW in 1,109 CPU seconds, and 5e-4 with
+   ``uic`` read back with 0 errors at tt (1.8004 ns, 290.06 uW, 1,134 s), ss_cold (4.9806 ns,
+   962 s), sf_cold (3.4360 ns, 1,001 s) and ff_hot (0.9498 ns). fs_hot was not run before
+   the CI. The deck now runs at 5e-4 with ``uic``, the setting tried at the most corners,
+   which the table above puts within 2% of the project's setting at tt and ss_cold. Gear at
+   7e-4 with ``uic`` had not finished when the setting was chosen.
 
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before

@@ -31,7 +31,8 @@ built yet is named by its row in ``signoff/pending``.
      - serious
      - Decode before the edge (DR1), the level converter serves as the output latch, and the
        path is counted in fan-out-of-four stages.
-     - ``clk_to_q_typical`` (macro, tt); ``clk_to_q`` at 0.72 V on the column bench, pending
+     - ``clk_to_q_typical`` (macro, tt); ``clk_to_q`` at 0.72 V on the column bench at the
+       picked code, every corner
    * - DR3
      - The default code is only reported from a short run, so the worst cell can be missed.
      - minor
@@ -51,9 +52,11 @@ built yet is named by its row in ``signoff/pending``.
    * - DR6
      - The picked code sits on the split limit if the model's split leads the real discharge.
      - serious
-     - The model's slew and discharge start come from the worst extracted cell, and the trim
-       bench prints model_split_mv beside split_mv.
-     - ``sram16x16:spec:split`` and the model rows, pending
+     - The model's slope and discharge start come from the worst extracted cell, read right
+       after the other bitline was discharged, and the trim bench prints model_split_mv
+       beside split_mv and the calibration run at the point of the smallest split.
+     - ``split`` at every corner on the trim bench, with ``model_split_mv`` and
+       ``calibration_split_mv`` printed
    * - DR7
      - A deselected cycle or a pulse latch that powers up set leaves precharge off.
      - serious
@@ -66,7 +69,8 @@ built yet is named by its row in ``signoff/pending``.
      - minor
      - A project row on the model bench (model split at the default code, at least 120 mV
        at tt) is the target of that planted fault.
-     - ``fault_replica_strength`` and ``model_split_default``, pending
+     - ``model_split_default`` on the model bench and the ``replica_strength`` fault, which
+       it catches since the timer rework (DR30)
    * - DR9
      - split_mv reads the latch's regeneration behind half-open isolation devices.
      - minor
@@ -95,7 +99,7 @@ built yet is named by its row in ``signoff/pending``.
      - A 0.3 um two-high read stack carries 4.4 uA at ss_cold, not 7 uA.
      - minor
      - Both read-stack devices are 0.5 um at minimum length.
-     - ``split`` (pending) and ``standby``
+     - ``split`` and ``standby``
    * - DR14
      - TRIM code 7 at ss_cold: DONE comes from the replica detector ahead of SAE, ends RDEN
        before SAE rises, and every read fails.
@@ -175,7 +179,7 @@ built yet is named by its row in ``signoff/pending``.
      - At 84 mV/ns a 1.3 ns bitline budget gives less than 120 mV.
      - serious
      - RWL to SAE is budgeted at 1.7 ns with one code step.
-     - ``split`` and ``clk_to_q`` (pending with the trim procedure)
+     - ``split`` and ``clk_to_q`` at the picked code on the trim bench
    * - DR25
      - The simulation budget comes to about 285 CPU minutes.
      - serious
@@ -184,9 +188,11 @@ built yet is named by its row in ``signoff/pending``.
    * - DR26
      - The code is picked where no transistor run checks the model.
      - serious
-     - Not built yet. The trim bench will calibrate the model at the point of its smallest
-       split.
-     - ``trim_procedure`` and ``model`` in ``signoff/pending``
+     - The trim bench models four corners of the supply and temperature range and the
+       corner's own point, prints the point of the smallest split, and runs the extracted
+       worst cell there at the picked code beside the model.
+     - ``calibration_split_mv`` and ``calibration_model_split_mv`` on the trim bench at every
+       corner
    * - DR27
      - A replica path of row gate and driver alone leads the real wordline by the RDEN line.
      - minor
@@ -218,10 +224,11 @@ built yet is named by its row in ``signoff/pending``.
      - At ss_cold codes 0 to 4 move SAE by 0.07 ns and codes 4 to 7 by 0.5 ns, so a model
        that interpolates the timer between codes is wrong.
      - serious
-     - The model takes the timer delay of every code from a timer run at that code (design
-       notes, trim model).
-     - the trim bench's picked-code rows and the model's per-code delays, pending with the
-       model
+     - The model takes the timer delay of every code from a timer run at that code, and the
+       timer was reworked so that the replica's discharge sets most of its delay: one NOR
+       stage drives SAE from the replica bitline, one stack a code step, with a gated PMOS
+       bleeder for the sf corner (design notes, timer rework for tracking).
+     - the trim bench's picked-code rows at every corner; the trim table of the datasheet
    * - DR31
      - The crossing configurations carried no bounds, so project code judged each figure,
        and they sat in ``signoff/`` without being run by CI.
@@ -263,10 +270,10 @@ built yet is named by its row in ``signoff/pending``.
      - The code is picked again at each corner, but a chip has one code for its whole supply
        and temperature range.
      - serious
-     - The trim procedure will pick one code per process over the full range and the column
-       bench will run that code at the range's extremes.
-     - ``sram16x16:spec:readback_0v72``, ``clk_to_q`` and ``split``, pending with the trim
-       procedure
+     - The trim procedure picks one code per process from the model at the four corners of
+       the supply and temperature range and the corner's own point, and the column bench
+       runs that code.
+     - ``readback_0v72``, ``clk_to_q`` and ``split`` at every corner on the trim bench
    * - C4
      - A cross-coupled PMOS level converter leaves its low node floating between reads; at
        slow NMOS, fast PMOS, 85 C and 1.32 V it drifts to VDD/2 in microseconds.

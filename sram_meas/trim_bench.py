@@ -17,6 +17,7 @@ TEMP_RANGE = (-20.0, 85.0)
 # The procedure's threshold is twice 6 sigma of the specification's offset sigma bound, the
 # same 120 mV as the split row.
 OFFSET_SIGMA_MV = 10.0
+THRESHOLD_MV = 2 * 6 * OFFSET_SIGMA_MV
 
 DEFAULT_NAMES = {"errors": "errors_default", "clk_to_q_ns": "clk_to_q_default_ns", "split_mv": "split_default_mv"}
 
@@ -27,6 +28,24 @@ def grid(process, own):
     if own not in points:
         points.append(own)
     return points
+
+
+def pick_calibrated(passmaps, process, calibrate):
+    """The procedure's pick, checked by calibrate(pick), the transistor split of the worst cell.
+
+    Where that split falls short of the threshold, the model has overstated it, so the code is
+    refused at every point and the procedure picks again.
+    """
+    refused = []
+    while True:
+        pick = pick_code(passmaps, OFFSET_SIGMA_MV)[process]
+        split = calibrate(pick)
+        if split >= THRESHOLD_MV:
+            return pick, split, refused
+        refused.append((pick.code, split))
+        for passmap in passmaps:
+            if passmap.code == pick.code:
+                passmap.passed[:] = False
 
 
 def column_run(header, netlist, folder, code, vddh, vddl, which):
@@ -82,20 +101,29 @@ def main(argv=None):
             if failures:
                 raise RuntimeError(f"the march bench failed {failures} checks at {point.label}")
             maps += paths
-        pick = pick_code(read_pass_maps(maps), OFFSET_SIGMA_MV)[own.process]
-    except (ValueError, RuntimeError, logic.LogicError, PassMapError, NoCodeError) as error:
+        passmaps = read_pass_maps(maps)
+    except (ValueError, RuntimeError, logic.LogicError, PassMapError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
     # CALIBRATION AT THE SMALLEST SPLIT
-    # A short run of the worst cell at the picked code, where the model's split is smallest.
-    weakest = Point(own.process, pick.vddl_v, pick.temp_c)
-    try:
+    # The worst cell runs on the extracted column at the picked code, where the model's split
+    # is smallest.
+    def calibrate(pick):
+        weakest = Point(own.process, pick.vddl_v, pick.temp_c)
         top, _ = short_column(point_header(header_text, weakest.vddl, weakest.temp), netlist,
-                              folder / weakest.label / f"calibration_code{pick.code}", weakest, vddh, code=pick.code)
+                              folder / weakest.label / f"calibration_code{pick.code}", weakest, vddh,
+                              code=pick.code)
+        return top["split_mv"]
+
+    try:
+        pick, calibration_split, refused = pick_calibrated(passmaps, own.process, calibrate)
+        for code, split in refused:
+            print(f"code {code} refused: the worst cell reads {split:.2f} mV where the model's split is smallest")
+        weakest = Point(own.process, pick.vddl_v, pick.temp_c)
         _, model_split = logic.run_model_access(models[weakest], pick.code)
         _, own_split = logic.run_model_access(models[own], pick.code)
-    except (ValueError, RuntimeError, logic.LogicError) as error:
+    except (ValueError, RuntimeError, logic.LogicError, NoCodeError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
     print(f"code = {pick.code}")
@@ -103,9 +131,10 @@ def main(argv=None):
     print(f"model_smallest_split_mv = {pick.smallest_split_mv:.2f}")
     print(f"smallest_split_vddl_v = {weakest.vddl:.2f}")
     print(f"smallest_split_temp_c = {weakest.temp:g}")
-    print(f"calibration_split_mv = {top['split_mv']:.2f}")
+    print(f"calibration_split_mv = {calibration_split:.2f}")
     print(f"calibration_model_split_mv = {model_split:.2f}")
     print(f"model_split_mv = {own_split:.2f}")
+    print(f"codes_refused = {len(refused)}")
 
     # COLUMN BENCH
     lines, failed = column_run(header, netlist, folder / "picked", pick.code, vddh, own.vddl, "picked")
