@@ -108,10 +108,11 @@ xcq15 q15 0 cparasitic c=10f
 * RUN
 * The macro loosens the project's reltol, because the column bench carries the timing and
 * split rows. At tt and ss_cold it reads back the same, within 2% in clock to Q and power.
-* 7e-4 aborted at a CLK edge once the timer was reworked, so it runs at 5e-4.
+* Trapezoidal integration stopped with too small a time step at a CLK buffer edge once the
+* timer was reworked (7e-4 at tt, 5e-4 at fs_hot), so the macro runs gear at 5e-4.
 * It starts from the presets (uic), since the operating point of the whole macro falls back
 * to gmin stepping and took about a minute of every run.
-.options reltol=5e-4
+.options reltol=5e-4 method=gear
 .tran 50p {pattern_stop} 0 200p uic
 * The power window and supplies reach the control section as vectors. The measures sit
 * there too, since netlist .meas cards make ngspice run the whole transient a second time
