@@ -1471,6 +1471,14 @@ Integration settings of the macro deck (design review DR29)
    which the table above puts within 2% of the project's setting at tt and ss_cold. Gear at
    7e-4 with ``uic`` had not finished when the setting was chosen.
 
+   The CI of commit fd60d05 (2026-12-25, clean clone, empty HOME, 8 cores) then stopped the
+   macro at fs_hot at 502 ns with the same time step failure at the CLK input buffer, and
+   every other row it judged was met. The macro deck now integrates with gear at 5e-4, the
+   remedy that the kit's transistors have needed elsewhere in this project. Its figures
+   against the project's setting were not compared again before the CI of commit d09bb8d.
+   The same CI also found that the cell pull-up fault patch no longer applied to the
+   redrawn cell schematic, so the patch was written again against it with the same change.
+
    Less idle time before the first edge was weighed and not taken. Of the 7,734 accepted
    points of the run at 5e-4 and tt, 112 lie before the first edge at 20 ns and 59 before
    10 ns, so moving the edge to 10 ns would save under 1% of the run while it would shift
