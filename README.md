@@ -40,7 +40,10 @@ pins.
 The figures come from the CI run of commit fd60d05 (`.ci/run` on a clean clone with an empty
 HOME, 2026-12-25), which met every row it judged except the macro at fs_hot, where the
 simulation stopped (see below), and ended in SIGNOFF FAIL for that and for a fault patch
-that no longer applied. Both were mended in commit d09bb8d. The trim rows come from the
+that no longer applied. Both were mended in commit d09bb8d, whose CI passed (exit 0, SIGNOFF PASS on sram_array,
+SIGNOFF OPEN on sram16x16 with only pending rows open, every planted fault caught): the
+whole macro read back with 0 errors at all five corners on gear integration, clock to Q at
+tt 1.776 ns and power 288.6 uW, and the model's error 10.3%. The trim rows come from the
 column bench (extracted critical column 15 with the load of the other 15) at VDDL 0.72 V
 and the code that the trim procedure picks for each process.
 
@@ -91,8 +94,8 @@ default code lies between 124 and 146 mV at every corner, and doubling the repli
 strength moves the model's split at tt under 120 mV, which the planted fault checks. The
 cost is about 0.1 ns of clock to Q at ss_cold and about 10 uW of power at tt.
 
-That CI took 35.4 minutes of wall time and 214.8 CPU minutes (12,886 s of user time) on 8
-cores (`nproc`), over the 200 CPU minutes that a two-core machine allows
+The CI of d09bb8d took 33.4 minutes of wall time and 233.0 CPU minutes (13,980 s of user
+time) on 8 cores (`nproc`), that of fd60d05 35.4 and 214.8, both over the 200 CPU minutes that a two-core machine allows
 (`ci_cpu_time` in `signoff/pending`). Rows and records that are not met are listed with their
 reasons in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
 
