@@ -244,7 +244,7 @@ Power, standby and margins
 --------------------------
 
 Power at tt, 100 MHz, alternating read and write, from both supplies, is 290 uW against
-300 uW (macro bench with the reworked timer, run before the CI). The standby current of the
+300 uW (288.6 uW in the macro bench of the CI of commit d09bb8d). The standby current of the
 array and the 16 column peripheries at ff_hot is under the 1 uA limit, and the hold noise
 margin at 0.72 V has a mean less 6 sigma of 219.7 mV over 200 mismatch samples at the
 worst corner. The sense amplifier's offset sigma is under 10 mV at every corner (200

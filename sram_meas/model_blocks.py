@@ -1,8 +1,6 @@
-import argparse
 import os
 import re
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -295,34 +293,3 @@ def write_parameters(values, path):
     for name, value in values.items():
         lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-# COMMAND LINE
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sram_meas.model_blocks",
-                                     description="Block simulations for the model at one point of the corner's process.")
-    parser.add_argument("--vddl", type=float, help="VDDL of the point, default the corner's")
-    parser.add_argument("--temp", type=float, help="temperature of the point, default the corner's")
-    parser.add_argument("--out", type=Path, required=True, help="parameter file to write")
-    args = parser.parse_args(argv)
-
-    try:
-        run = signoff_run()
-        point = Point(run.point.process, run.point.vddl if args.vddl is None else args.vddl,
-                      run.point.temp if args.temp is None else args.temp)
-        offsets_mv = offsets(run.header, run.netlist, run.folder / "offsets", point)
-        values, calibration = parameters(run.header, run.netlist, run.folder / point.label, point, run.vddh, offsets_mv)
-    except (ValueError, RuntimeError) as error:
-        print(f"{parser.prog}: {error}", file=sys.stderr)
-        return 1
-    write_parameters(values, args.out)
-    for name, value in values.items():
-        if name.startswith("t_") or name.startswith("slew") or name.startswith("start"):
-            print(f"{name.removesuffix('_ns').removesuffix('_mv_per_ns')} {value:.4f}")
-    print(f"split at the default code {calibration['split_top_mv']:.2f} mV")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

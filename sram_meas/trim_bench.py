@@ -91,9 +91,9 @@ def main(argv=None):
     # MODEL OVER THE RANGE
     try:
         offsets_mv = offsets(header_text, netlist, folder / "offsets", own)
-        maps, calibrations, models = [], {}, {}
+        maps, models = [], {}
         for point in grid(own.process, own):
-            values, calibrations[point] = parameters(header_text, netlist, folder / point.label, point, vddh, offsets_mv)
+            values, _ = parameters(header_text, netlist, folder / point.label, point, vddh, offsets_mv)
             params = folder / point.label / "params.txt"
             write_parameters(values, params)
             models[point] = params
