@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules schematic-plots check test signoff macro macro-0v65 crossings mismatch-order timing clean
+.PHONY: all netlists generated layout layout-rules schematic-plots datasheet-plots check test signoff macro macro-0v65 crossings mismatch-order timing clean
 
 all: netlists generated layout
 
@@ -132,6 +132,13 @@ timing: all
 	  /usr/bin/time -f "%e s wall, %U s user, %S s system" $$command 2>&1; \
 	  echo "finished $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee $(TIMING_OUT)/timing.txt
 	test -s $(TIMING_OUT)/run/spec/values.csv
+
+# Datasheet plots and trim table from a sign-off run of sram16x16, outside CI:
+# make datasheet-plots COMMIT=<commit of the run> [RUN=<its folder>]
+RUN ?= build/signoff/sram16x16
+datasheet-plots:
+	test -n "$(COMMIT)" || { echo "name the run's commit: make datasheet-plots COMMIT=..." >&2; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py --run $(RUN) --commit $(COMMIT)
 
 clean:
 	rm -rf build

@@ -182,7 +182,7 @@ two must not be added into a window. The low phase is taken after a high phase t
 outlasts the access, and it covers the input latches reopening and the next decode. CEN
 and WEN timing, data hold and single address bits were not characterised.
 
-.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit fd60d05 (ns)
+.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit d09bb8d (ns)
    :header-rows: 1
 
    * - Corner
@@ -205,9 +205,13 @@ and WEN timing, data hold and single address bits were not characterised.
      - 7
      - 3.651
      - 3.363
+   * - fs_hot
+     - 0
+     - 2.160
+     - 2.203
 
-The figures of fs_hot were not read from that run. At the corners' own
-supplies the whole macro reads back at 100 MHz with the default code.
+At the corners' own supplies the whole macro reads back at 100 MHz with the default code
+(macro bench of the same CI: clock to Q 0.946 ns at ff_hot to 4.959 ns at ss_cold).
 
 
 Trim
@@ -230,14 +234,31 @@ the maps come from the real-number model, whose parameters are simulated at each
 and the extracted worst cell is run at the picked code where the model's split is smallest.
 A code that misses 120 mV there is refused and the next one picked.
 
-The trim bench of the CI of commit fd60d05 picked code 3 for the tt, ss and ff processes
-and code 7 for sf. At ss the calibration run refused code 2, whose worst cell read
-118.85 mV at VDDL 0.72 V and 85 C.
+The trim bench of the CI of commit d09bb8d picked code 3 for the tt, ss and ff processes,
+code 7 for sf and code 0 for fs. At ss the calibration run refused code 2, whose worst cell
+read 118.85 mV at VDDL 0.72 V and 85 C. The sf process keeps the slowest code because its
+model split at 0.72 V and 85 C is the smallest of all, and at code 7 its worst cell reads
+156.9 mV at sf_cold.
 
-The trim table (pass or fail, worst-cell split and clock to Q for every code and corner)
-and the plot of the timer delay against the code are written by
-``scripts/plot_datasheet.py`` from a sign-off run. They have not been generated for this
-version of the timer yet, so neither is included here.
+The table below gives, for every code and corner, whether the model's march passed with a
+worst-cell split of at least 120 mV, that split and the model's clock to Q, at VDDL 0.72 V
+and the corner's own temperature and VDD. These are model figures: the trim bench picks over
+the whole supply and temperature range of the process, so a code that passes here may still
+be refused at another point of the range.
+
+.. include:: trim_table.rst
+
+.. image:: datasheet_trim.png
+   :width: 100%
+
+The delay from the replica wordline to SAE (left) and the model's worst-cell split (right)
+against the code, at each corner's point of the table.
+
+.. image:: datasheet_read_ss_cold.png
+   :width: 100%
+
+A read on the column bench at ss_cold and the picked code: the bitline pair, the sense
+enable and Q15, which turns over about 4.7 ns after the CLK edge.
 
 
 Power, standby and margins
@@ -246,9 +267,10 @@ Power, standby and margins
 Power at tt, 100 MHz, alternating read and write, from both supplies, is 290 uW against
 300 uW (288.6 uW in the macro bench of the CI of commit d09bb8d). The standby current of the
 array and the 16 column peripheries at ff_hot is under the 1 uA limit, and the hold noise
-margin at 0.72 V has a mean less 6 sigma of 219.7 mV over 200 mismatch samples at the
-worst corner. The sense amplifier's offset sigma is under 10 mV at every corner (200
-samples). The exact figures of each row are in the sign-off's table of the CI run.
+margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples (270.0 mV, ff_hot)
+less 6 times the largest sigma (8.39 mV, fs_hot). The sense amplifier's offset sigma is
+5.14 to 5.45 mV over the corners (200 samples each), under the 10 mV limit. These figures
+come from the sign-off table of the CI of commit d09bb8d (standby 0.920 uA at ff_hot).
 
 Layout
 ------
@@ -276,16 +298,16 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
      - Source
      - Netlist
    * - bit errors at every corner, clock to Q and power at tt
-     - macro bench, sign-off run of commit fd60d05
+     - macro bench, sign-off run of commit d09bb8d
      - 16 extracted columns, schematic periphery
    * - read back, clock to Q and split at 0.72 V, picked and default code
-     - trim bench (column bench), sign-off run of commit fd60d05
+     - trim bench (column bench), sign-off run of commit d09bb8d
      - extracted critical column, the other 15 as loads
    * - picked code, trim table, model figures
      - trim and model benches: real-number model, parameters simulated at each point
      - model, calibrated on the extracted column
    * - hold margin, offset sigma (200 samples)
-     - hold and sa_offset benches, sign-off run of commit fd60d05
+     - hold and sa_offset benches, sign-off run of commit d09bb8d
      - schematic, kit mismatch
    * - standby current
      - standby bench (array and periphery), array_standby bench (array alone)
@@ -296,7 +318,8 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
    * - area
      - sign-off of ``signoff/sram_array.toml``
      - drawn array
-   * - plots and trim table
-     - ``scripts/plot_datasheet.py`` on a sign-off run, not yet run for this timer
-     - as their benches
+   * - trim table, timer and read plots
+     - ``make datasheet-plots`` (``scripts/plot_datasheet.py``) on the sign-off run of commit
+       d09bb8d
+     - model (table, split plot), schematic timer (delay plot), extracted column (read plot)
 
