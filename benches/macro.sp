@@ -107,12 +107,12 @@ xcq15 q15 0 cparasitic c=10f
 
 * RUN
 * The macro loosens the project's reltol, because the column bench carries the timing and
-* split rows. At tt and ss_cold it reads back the same, within 2% in clock to Q and power.
-* Trapezoidal integration stopped with too small a time step at a CLK buffer edge once the
-* timer was reworked (7e-4 at tt, 5e-4 at fs_hot), so the macro runs gear at 5e-4.
+* split rows. Gear at 2e-3 reads back the same as the project's setting, with clock to Q and
+* power within 0.5% at tt and ss_cold. Trapezoidal integration stopped at a CLK buffer edge
+* at such tolerances, and gear at 5e-3 misread the read-all phase at tt.
 * It starts from the presets (uic), since the operating point of the whole macro falls back
 * to gmin stepping and took about a minute of every run.
-.options reltol=5e-4 method=gear
+.options reltol=2e-3 method=gear
 .tran 50p {pattern_stop} 0 200p uic
 * The power window and supplies reach the control section as vectors. The measures sit
 * there too, since netlist .meas cards make ngspice run the whole transient a second time

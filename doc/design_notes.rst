@@ -1493,6 +1493,54 @@ Integration settings of the macro deck (design review DR29)
    setting. A largest step of 200 or 400 ps in place of 100 ps saved 4% of its CPU and was
    not taken either.
 
+   After the timer rework the macro deck was compared again with the project's setting
+   (trapezoidal, reltol 1e-4, trtol=10, no ``uic``), because gear at 5e-4 had been adopted
+   for the CI of commit d09bb8d without that comparison, and that CI took 233.0 CPU minutes.
+   We ran ``signoff sim`` on copies of ``signoff/sram16x16.toml`` of commit 533f549 (the
+   circuits of d09bb8d) in ``build/study/``, each pointing at a copy of the macro deck that
+   differs only in its ``.options`` line and, where named, the largest step, and prints
+   ngspice's counts after the run, on 2026-12-25, with six to ten runs sharing the 8 cores.
+   The CPU seconds are user time of the whole command, and the transient iterations are the
+   steadier measure of cost.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - tt: errors, clock to Q, power, CPU, iterations
+        - ss_cold: errors, clock to Q, power, CPU, iterations
+      * - project's setting (reference)
+        - 0, 1.7744 ns, 289.24 uW, 1,881 s, 73,246
+        - 0, 4.9713 ns, 237.63 uW, 1,668 s, 64,518
+      * - gear 5e-4, ``uic`` (CI of d09bb8d, wall time of its run folder)
+        - 0, 1.7755 ns (+0.1%), 288.56 uW (-0.2%), about 1,449 s, not counted
+        - 0, 4.9589 ns (-0.2%), 237.69 uW (0.0%), about 1,258 s, not counted
+      * - gear 1e-3, ``uic``
+        - 0, 1.7868 ns (+0.7%), 288.22 uW (-0.4%), 1,093 s, 42,990
+        - 0, 4.9779 ns (+0.1%), 237.58 uW (0.0%), 938 s, 36,526
+      * - gear 1e-3, ``uic``, largest step 400 ps
+        - 0, 1.7721 ns (-0.1%), 288.23 uW (-0.4%), 1,087 s, 41,680
+        - 0, 4.9928 ns (+0.4%), 236.92 uW (-0.3%), 1,096 s, 42,134
+      * - gear 2e-3, ``uic`` (adopted)
+        - 0, 1.7750 ns (0.0%), 288.51 uW (-0.3%), 913 s, 34,962
+        - 0, 4.9733 ns (0.0%), 238.66 uW (+0.4%), 815 s, 31,200
+      * - gear 5e-3, ``uic``
+        - 288 errors, 1.9438 ns, 290.93 uW, 806 s, 30,255
+        - 0, 4.9814 ns (+0.2%), 237.30 uW (-0.1%), 759 s, 28,437
+
+   Gear at 5e-3 read the 16 words of the read-all phase and three reads of the tail at tt
+   with the data of the other background, so the simulation, not the circuit, failed there,
+   and that setting cannot serve. A largest step of 400 ps saved no iterations. Gear at
+   2e-3 takes 0.48 of the reference's iterations at both corners and 0.81 and 0.85 of gear
+   at 1e-3, and it keeps every figure within 0.5% of the reference. It also read back with
+   0 errors at ff_hot (0.9513 ns, 379.27 uW, 933 s, 34,571 iterations), sf_cold (3.4287 ns,
+   246.66 uW, 869 s, 31,976) and fs_hot (2.2588 ns, 234.93 uW, 793 s, 29,200), within 0.8%
+   of gear at 5e-4 in the CI of d09bb8d (0.9458, 3.4113 and 2.2400 ns). Gear at 1e-3 read
+   back with 0 errors at those corners too (0.9452, 3.4160 and 2.2453 ns, 42,068, 37,381 and
+   36,027 iterations). The macro deck now runs gear at 2e-3 with ``uic``. The margin to
+   the failing setting is a factor of 2.5 in tolerance, which the five corners above cover
+   and no other condition has been run at.
+
 CPU time of the offset bench
    The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it
    cost about 14 CPU minutes at tt (``signoff sim ... sa_offset --corner tt``), about 70 over
