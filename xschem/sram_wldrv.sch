@@ -6,6 +6,7 @@ S {}
 E {}
 T {EN on the upper NMOS: the enable arrives last} 300 -300 0 0 0.2 0.2 {}
 T {driver at a fan-out of four into 16 cells and 67 um of line, about 35 fF} 300 -280 0 0 0.2 0.2 {}
+T {NAND NMOS at 0.26 um: at ss_cold the longer lv NMOS carries 1.7 times the current and its threshold spread moves the wordline far less} 300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDDL}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=EN}
@@ -16,12 +17,12 @@ C {lab_pin.sym} 120 -230 0 0 {name=l5 lab=VDDL}
 C {lab_pin.sym} 80 -200 0 0 {name=l6 lab=SEL}
 C {lab_pin.sym} 120 -170 0 0 {name=l7 lab=g}
 C {lab_pin.sym} 120 -200 0 0 {name=l8 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNE l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l9 lab=g}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 -70 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=SEL}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=VSS}

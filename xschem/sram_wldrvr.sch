@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {replica wordline driver: the wordline driver with a NOR of RDEN and WREN in place of its NAND} 300 -320 0 0 0.2 0.2 {}
-T {NOR NMOS on RDEN 0.6 um: the 1.2 um pair of the NAND in series, so g falls as fast in a read} 300 -300 0 0 0.2 0.2 {}
+T {NOR NMOS on RDEN 0.8/0.52 um: g falls as fast as in the row driver, and the larger area keeps the replica's spread against the real wordline near 0.02 ns at ss_cold} 300 -300 0 0 0.2 0.2 {}
 T {NOR PMOS 2.4 um in series: the NAND's 1.2 um PMOS, so g rises as fast} 300 -280 0 0 0.2 0.2 {}
 T {NOR NMOS on WREN 1.2 um: in a write it also drains the node between the PMOS} 300 -260 0 0 0.2 0.2 {}
 T {output inverter as in sram_wldrv} 300 -240 0 0 0.2 0.2 {}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=p1}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=g}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNA l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNA l=0.52u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l9 lab=g}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 20 -70 0 0 {name=l11 lab=VSS}
