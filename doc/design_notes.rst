@@ -565,6 +565,170 @@ Timing order with mismatch, run by ``make mismatch-order`` and never by CI
    both. We did not run the other three corners, the crossings or more than 20 samples, so
    no yield is claimed, and the short pattern holds only two reads, of rows 0 and 1.
 
+Replica wordline under mismatch, fix attempts
+   We re-ran the short column bench with mismatch on commit 533f549, after the timer
+   rework (``signoff sim -j 3 --samples 20 --corner ss_cold --out build/replica/base
+   mismatch/sram16x16_order.toml column_short``, 2026-12-25, 12.6 minutes of wall time and
+   2,133 CPU seconds, with other work sharing the 8 cores). replica_wordline missed in 8 of
+   20 samples, 0.338 ns at worst (sample 12). In the read of word 1 the real wordline minus
+   the replica one had a mean of +0.029 ns and a standard deviation of 0.074 ns. In the read
+   of word 0 after the write of word 15 samples 12 and 18 lagged by 0.338 and 0.254 ns,
+   because the row select settled after RDEN.
+
+   Both causes come from NMOS that switch with little overdrive at ss_cold. A driver bench
+   (RDEN ramp into the timer and one row's read driver, 40 seeds, the kit's mismatch
+   switched off device by device with ``mm_ok=0``) gave the difference a standard
+   deviation of 0.086 ns, and 0.041 ns with the replica's 0.75 um RDEN NMOS alone left
+   ideal. In the row driver the NAND NMOS on RDEN took most of the rest. The kit's lv NMOS
+   also shows a strong reverse short-channel effect at ss_cold. At VGS = VDS = 0.72 V and
+   -20 C a 1.2 um device carries 36 uA at 0.13 um, 62 uA at 0.26 um and 55 uA at 0.52 um,
+   against 110, 114 and 77 uA at ff_hot (85 C). A longer NMOS is therefore faster and
+   spreads less at ss_cold and costs little at ff_hot, while its gate area grows. The
+   attempts below use that.
+
+Attempt 1, longer NMOS in the wordline drivers (not kept)
+   The NAND NMOS of ``sram_wldrv`` went from 1.2/0.13 um to 1.2/0.26 um, and the replica
+   driver's RDEN NMOS from 0.75/0.13 um to 0.9/0.52 um, which the driver bench put at the
+   same delay. The run as above (``--out build/replica/a1``, uncommitted tree on 533f549,
+   ``-j 2``, 19.1 minutes, 2,247 CPU seconds) took the spread of the read of word 1 from
+   0.074 to 0.017 ns, but left its mean at +0.049 ns, and the late row select stayed
+   (0.333 ns in sample 12, 0.226 ns in sample 18). replica_wordline missed in 2 of 20
+   samples. Clock to Q at the default code fell by about 0.25 ns (4.36 to 4.53 ns).
+
+Attempt 2, longer NMOS in the decode as well (adopted)
+   On top of attempt 1, the stacked NMOS of ``sram_nand2`` (predecode and row select) and
+   the data and output NMOS of ``sram_latch`` went to 0.26 um, and the replica driver's
+   RDEN NMOS to 0.8/0.52 um to take up the mean. The latch's enable devices keep their size,
+   so EN and ENB carry the same load. In the read of word 0 of the nominal deck at ss_cold
+   (ngspice on a copy with the decoder's nodes saved) the row select now settles 1.55 ns
+   before RDEN, against 0.43 ns on 533f549, and in sample 12 1.31 ns before it, against
+   0.22 ns after it. The old row select in the read of word 1 falls 0.54 ns before RDEN,
+   against 0.37 ns, and in sample 12 0.27 ns against 0.01 ns.
+
+   The same run (``--out build/replica/a2``, ``-j 2``, 19.2 minutes, 2,285 CPU seconds) and
+   the same at ff_hot (``--out build/replica/a2ff``, 20.2 minutes, 2,410 CPU seconds) were
+   made on the circuits of commit 1daaee7 before it was committed:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, 20 samples
+        - Bound
+        - ss_cold, 533f549
+        - ss_cold, attempt 1
+        - ss_cold, attempt 2
+        - ff_hot, attempt 2
+      * - replica_wordline (ns)
+        - at most 0.1
+        - 0.035 to 0.338, 8 missed
+        - 0.041 to 0.334, 2 missed
+        - 0.010 to 0.042
+        - 0.045 to 0.066
+      * - precharge_after_wordline (ns)
+        - at least 0
+        - 0.730
+        - 0.736
+        - 0.733
+        - 0.214
+      * - latch_reopen (ns)
+        - at most 7
+        - 6.800
+        - 6.614
+        - 6.430
+        - 3.385
+      * - write_window (ns)
+        - at least 0.4
+        - 1.830
+        - 1.855
+        - 1.755
+        - 0.600
+      * - split at the default code (mV)
+        - no row here
+        - 103.39
+        - 111.16
+        - 113.59
+        - 122.82
+      * - clock to Q at the default code (ns)
+        - no row here
+        - 4.600 to 4.927
+        - 4.361 to 4.528
+        - 4.392 to 4.569
+        - 1.422 to 1.458
+
+   Each cell gives the worst of 20 samples or their range, and every sample read back with 0 errors. At
+   ss_cold the read of word 1 had the real wordline minus the replica one at a mean of
+   +0.010 ns and a standard deviation of 0.017 ns, and the read of word 0 +0.008 and
+   0.018 ns. At ff_hot the replica is now the later one, by 0.041 to 0.066 ns, because the
+   0.52 um device gains less than the 0.26 um pair from ss_cold to ff_hot.
+
+   The trim bench (``signoff sim -j 1 --corner ss_cold,ff_hot --out build/replica/trim
+   signoff/sram16x16.toml trim``) and the control bench (``signoff sim -j 2 --corner
+   ss_cold,ff_hot --out build/replica/ctrl signoff/sram16x16.toml ctrl``) ran on the same
+   tree without mismatch:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold, 533f549
+        - ss_cold, attempt 2
+        - ff_hot, 533f549
+        - ff_hot, attempt 2
+      * - picked code
+        - 3
+        - 0
+        - 3
+        - 0
+      * - clock to Q at the picked code (ns)
+        - 4.7685
+        - 4.4039
+        - 1.477
+        - 1.4821
+      * - split at the picked code (mV)
+        - 128.86
+        - 131.38
+        - 121.69
+        - 125.91
+      * - replica skew (ns)
+        - 0.0085
+        - 0.0025
+        - 0.0023
+        - 0.0558
+      * - precharge wait (ns)
+        - 0.8947
+        - 0.9023
+        - 0.2336
+        - 0.2423
+      * - latches open (ns)
+        - 6.4844
+        - 6.2141
+        - not quoted
+        - 3.3776
+      * - write margin (ns)
+        - 2.2965
+        - 2.1819
+        - 0.6642
+        - 0.6599
+
+   At ss_cold both codes read the pattern back with 0 errors, code 0's calibration run read
+   123.20 mV at 85 C, and the default code gave 4.5548 ns and 141.79 mV. At ff_hot code 0's
+   calibration run read 126.15 mV and the default code gave 1.5218 ns and 136.22 mV. The
+   replica skew at ff_hot rose from 0.0023 to 0.0558 ns, which is the cost of the longer
+   replica device. The same trim run simulated VDDL 0.65 V at both processes, where no row
+   of this run is judged: ff_hot read back with 0 errors, and at ss_cold SAE never rose in
+   cycle 18 (22 errors), as it failed at that point after the timer rework (19 errors on
+   c756e1d). The trim run took 42.5 minutes on one core (2,547 CPU seconds). The control
+   bench (2.8 minutes, 285 CPU seconds) missed no read at codes 0 and 7, left PRE_N at
+   0.409 mV (ss_cold) and 0.182 mV (ff_hot) one period after power-up, and kept SAE to DONE
+   at 480 ps (ss_cold) and 80 ps (ff_hot) at its smallest.
+
+   The longer gates add about 2.5 um2 to each of RDEN and WREN and 0.3 um2 to each row
+   select, some 40 fF switched in an access. At tt and 0.8 V and 100 MHz that is about
+   3 uW on the 288.6 uW of the CI of d09bb8d, an estimate, since the macro bench was not
+   run. We did not run the macro, the crossings, the corners tt, sf_cold and fs_hot, the
+   control bench with mismatch, the input timing runs (the latch's data NMOS is now
+   stronger, which may move hold) or more than 20 samples.
+
 Trim model
 ----------
 
