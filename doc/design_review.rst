@@ -70,7 +70,8 @@ built yet is named by its row in ``signoff/pending``.
      - A project row on the model bench (model split at the default code, at least 120 mV
        at tt) is the target of that planted fault.
      - ``model_split_default`` on the model bench and the ``replica_strength`` fault, which
-       it catches since the timer rework (DR30)
+       it caught after the timer rework (DR30) and no longer catches since the replica
+       wordline fix (``signoff/pending``)
    * - DR9
      - split_mv reads the latch's regeneration behind half-open isolation devices.
      - minor
