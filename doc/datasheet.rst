@@ -180,9 +180,11 @@ A negative hold means that the address may change that long before the edge. Set
 taken with the address moving to the worst cell's row and hold with it moving away, so the
 two must not be added into a window. The low phase is taken after a high phase that
 outlasts the access, and it covers the input latches reopening and the next decode. CEN
-and WEN timing, data hold and single address bits were not characterised.
+and WEN timing, data hold and single address bits were not characterised. The table comes
+from ``make timing`` on commit 9784210, before the input latches' NMOS were lengthened in
+commit 1daaee7, and has not been taken again since.
 
-.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit d09bb8d (ns)
+.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit cde7ce2 (ns)
    :header-rows: 1
 
    * - Corner
@@ -190,28 +192,28 @@ and WEN timing, data hold and single address bits were not characterised.
      - Clock to Q, picked code
      - Clock to Q, default code
    * - tt
-     - 3
-     - 2.526
-     - 2.550
+     - 0
+     - 2.433
+     - 2.509
    * - ss_cold
-     - 3
-     - 4.769
-     - 4.844
+     - 0
+     - 4.404
+     - 4.555
    * - ff_hot
-     - 3
-     - 1.477
-     - 1.487
+     - 0
+     - 1.482
+     - 1.522
    * - sf_cold
-     - 7
-     - 3.651
-     - 3.363
+     - 4
+     - 3.177
+     - 3.177
    * - fs_hot
      - 0
-     - 2.160
-     - 2.203
+     - 2.189
+     - 2.236
 
 At the corners' own supplies the whole macro reads back at 100 MHz with the default code
-(macro bench of the same CI: clock to Q 0.946 ns at ff_hot to 4.959 ns at ss_cold).
+(macro bench of the same CI: clock to Q 0.998 ns at ff_hot to 4.754 ns at ss_cold).
 
 
 Trim
@@ -234,11 +236,12 @@ the maps come from the real-number model, whose parameters are simulated at each
 and the extracted worst cell is run at the picked code where the model's split is smallest.
 A code that misses 120 mV there is refused and the next one picked.
 
-The trim bench of the CI of commit d09bb8d picked code 3 for the tt, ss and ff processes,
-code 7 for sf and code 0 for fs. At ss the calibration run refused code 2, whose worst cell
-read 118.85 mV at VDDL 0.72 V and 85 C. The sf process keeps the slowest code because its
-model split at 0.72 V and 85 C is the smallest of all, and at code 7 its worst cell reads
-156.9 mV at sf_cold.
+The trim bench of the CI of commit cde7ce2 picked code 0 for the tt, ss, ff and fs
+processes and code 4, the default, for sf, and the calibration runs refused no code. The sf
+process keeps the slower code because its model split at 0.72 V and 85 C is the smallest of
+all (120.49 mV on the extracted worst cell at code 4). The other four processes would take
+an earlier code than 0 if there were one, so the trim range no longer reaches their fastest
+usable sense enable (design notes, trim range after the replica wordline fix).
 
 The table below gives, for every code and corner, whether the model's march passed with a
 worst-cell split of at least 120 mV, that split and the model's clock to Q, at VDDL 0.72 V
@@ -258,19 +261,19 @@ against the code, at each corner's point of the table.
    :width: 100%
 
 A read on the column bench at ss_cold and the picked code: the bitline pair, the sense
-enable and Q15, which turns over about 4.7 ns after the CLK edge.
+enable and Q15, which turns over about 4.3 ns after the CLK edge.
 
 
 Power, standby and margins
 --------------------------
 
 Power at tt, 100 MHz, alternating read and write, from both supplies, is 290 uW against
-300 uW (288.6 uW in the macro bench of the CI of commit d09bb8d). The standby current of the
+300 uW (290.8 uW in the macro bench of the CI of commit cde7ce2). The standby current of the
 array and the 16 column peripheries at ff_hot is under the 1 uA limit, and the hold noise
 margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples (270.0 mV, ff_hot)
 less 6 times the largest sigma (8.39 mV, fs_hot). The sense amplifier's offset sigma is
 5.14 to 5.45 mV over the corners (200 samples each), under the 10 mV limit. These figures
-come from the sign-off table of the CI of commit d09bb8d (standby 0.920 uA at ff_hot).
+come from the sign-off table of the CI of commit cde7ce2 (standby 0.920 uA at ff_hot).
 
 Layout
 ------
@@ -298,16 +301,16 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
      - Source
      - Netlist
    * - bit errors at every corner, clock to Q and power at tt
-     - macro bench, sign-off run of commit d09bb8d
+     - macro bench, sign-off run of commit cde7ce2
      - 16 extracted columns, schematic periphery
    * - read back, clock to Q and split at 0.72 V, picked and default code
-     - trim bench (column bench), sign-off run of commit d09bb8d
+     - trim bench (column bench), sign-off run of commit cde7ce2
      - extracted critical column, the other 15 as loads
    * - picked code, trim table, model figures
      - trim and model benches: real-number model, parameters simulated at each point
      - model, calibrated on the extracted column
    * - hold margin, offset sigma (200 samples)
-     - hold and sa_offset benches, sign-off run of commit d09bb8d
+     - hold and sa_offset benches, sign-off run of commit cde7ce2
      - schematic, kit mismatch
    * - standby current
      - standby bench (array and periphery), array_standby bench (array alone)
@@ -320,6 +323,6 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
      - drawn array
    * - trim table, timer and read plots
      - ``make datasheet-plots`` (``scripts/plot_datasheet.py``) on the sign-off run of commit
-       d09bb8d
+       cde7ce2
      - model (table, split plot), schematic timer (delay plot), extracted column (read plot)
 

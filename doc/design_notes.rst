@@ -729,6 +729,36 @@ Attempt 2, longer NMOS in the decode as well (adopted)
    control bench with mismatch, the input timing runs (the latch's data NMOS is now
    stronger, which may move hold) or more than 20 samples.
 
+Trim range and the replica fault after the replica wordline fix
+   The CI of commit cde7ce2 (2026-12-25, clean clone, empty HOME, 8 cores, nothing else
+   running) ran the adopted fix at every corner. Every judged row was met: 0 errors in the
+   whole macro at all five corners (clock to Q 0.998 ns at ff_hot to 4.754 ns at ss_cold),
+   clock to Q 1.802 ns and power 290.8 uW at tt, and on the column bench at the picked code
+   clock to Q 4.404 ns at ss_cold (4.769 ns in the CI of d09bb8d) with splits of 125.91 to
+   148.13 mV. The replica wordline led the real one by 0.0025 to 0.0669 ns, most at fs_hot
+   and ff_hot, where the 0.52 um replica device gains less than the real drivers' 0.26 um
+   ones.
+
+   Two things changed that the fix did not aim at:
+
+   - The trim procedure picked code 0 for the tt, ss, ff and fs processes, where it picked 3
+     (0 for fs) before, and code 4 for sf, where it picked 7. At code 0 the model's splits at
+     those four processes are 126.6 to 148.6 mV at the corner's own point, so they would take
+     an earlier code if the timer had one. The sf process is held by its point at 0.72 V and
+     85 C, where the extracted worst cell read 120.49 mV at code 4. The spread between the
+     processes is now over the eight codes that the timer offers.
+   - The model's split at the default code at tt rose from 143.85 to 155.44 mV, and the
+     replica strength fault (every replica stack twice as strong) brought it to 131.91 mV,
+     over the 120 mV of ``model_split_default``, so the fault check failed and the CI ended
+     in SIGNOFF FAIL (exit 2). The fault moves the split by 23.5 mV, so the row catches it
+     only while the default code holds less than that over 120 mV at tt. Four more replica
+     stacks would bring it there, but sf would then need a code beyond 7. The fault stays
+     planted and is listed in ``signoff/pending``, since the design is not made weaker to
+     catch it.
+
+   A timer that tracks the sf process better would let the range move toward the faster
+   processes. We have not tried one.
+
 Trim model
 ----------
 
@@ -1326,6 +1356,27 @@ CPU time of the whole CI (design review DR12)
    the runs of 30faf37 and 1295fe1. The run of d9c63d4 is within the 170 CPU minutes, and
    the trim command bench has about 37 CPU minutes left within the 200 of a two-core
    machine, or about 25 if the machine runs as in the run of c2c5799.
+
+   ``.ci/run`` on a clean clone of commit cde7ce2 (the trim bench, the macro deck on gear at
+   2e-3 and the replica wordline fix), with an empty HOME, on 2026-12-25, took 32 min 52 s of
+   wall time and 202.1 min of user time (12,124 s, and 107 s of system time) on the
+   machine's 8 cores (``nproc`` 8), with nothing else running. It ended with exit 2 and
+   SIGNOFF FAIL on sram16x16 for the replica strength fault alone (note on the trim range
+   after the replica wordline fix), SIGNOFF PASS on sram_array and 389 tests passed. From
+   the times of the run folders, the five macro runs took 849 to 1,030 s each (79.2 min),
+   the trim bench 588 to 1,093 s a corner and 387 s at 0.65 V (84.0 min), the control bench
+   12.0 min and the model bench 3.4 min. The macro runs cost 0.69 of those in the CI of
+   d09bb8d (114.7 min). The CI is 1% over the 200 CPU minutes.
+
+   ``.ci/run`` on a clean clone of commit 1e4c5e0, whose benches and circuits are those of
+   cde7ce2 (it adds the replica strength fault to ``signoff/pending`` and changes documents),
+   run the same way on 2026-12-25, took 31 min 13 s of wall time and 193.0 min of user time
+   (11,577 s, and 93 s of system time) on the same 8 cores. It shared them with four runs
+   outside CI (crossings, timing-order mismatch, input timing and the macro at 0.65 V) at
+   nice 19, which the user time of the CI does not count. It ended with exit 0, 389 tests
+   passed, SIGNOFF PASS on sram_array and SIGNOFF OPEN on sram16x16 (spec 27 of 28 and
+   faults 2 of 3, each open item pending). The same work thus took 202.1 and 193.0 CPU
+   minutes, on either side of the bound.
 
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,

@@ -244,8 +244,12 @@ built yet is named by its row in ``signoff/pending``.
        real path are separate devices.
      - minor
      - ``make mismatch-order`` runs the control bench and a short column run at ss_cold and
-       ff_hot, 20 fixed-seed samples each, against the project rows' bounds.
-     - the recorded mismatch run in the design notes
+       ff_hot, 20 fixed-seed samples each, against the project rows' bounds. Its first run
+       missed ``replica_wordline`` at ss_cold, and the wordline drivers, the decoder's NAND2
+       and the latch outputs now use longer NMOS (design notes, replica wordline under
+       mismatch).
+     - the recorded mismatch run in the design notes; ``mismatch_replica_wordline`` in
+       ``signoff/pending`` until it has run on the adopted circuit
    * - DR33
      - The control and timer netlists held about as many comment lines as devices, with the
        history of earlier attempts.

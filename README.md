@@ -37,28 +37,28 @@ pins.
 
 ## Results
 
-The figures come from the CI run of commit fd60d05 (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25), which met every row it judged except the macro at fs_hot, where the
-simulation stopped (see below), and ended in SIGNOFF FAIL for that and for a fault patch
-that no longer applied. Both were mended in commit d09bb8d, whose CI passed (exit 0, SIGNOFF PASS on sram_array,
-SIGNOFF OPEN on sram16x16 with only pending rows open, every planted fault caught): the
-whole macro read back with 0 errors at all five corners on gear integration, clock to Q at
-tt 1.776 ns and power 288.6 uW, and the model's error 10.3%. The trim rows come from the
-column bench (extracted critical column 15 with the load of the other 15) at VDDL 0.72 V
-and the code that the trim procedure picks for each process.
+The figures come from the CI run of commit cde7ce2 (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-25). Every row it judged was met, and it ended in SIGNOFF FAIL only because the
+replica strength fault is no longer caught (see below). That fault now stands in
+`signoff/pending`, and the CI of commit 1e4c5e0, which changes only that list and the
+documents, passed: exit 0, 389 tests, SIGNOFF PASS on sram_array and SIGNOFF OPEN on
+sram16x16 with only pending items open, and the other two planted faults caught. The trim
+rows come from the column bench (extracted critical column 15 with the load of the other 15)
+at VDDL 0.72 V and the code that the trim procedure picks for each process.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| bit errors, whole macro, 100 MHz | 0 | 0 at tt, ss_cold, ff_hot, sf_cold | macro bench |
+| bit errors, whole macro, 100 MHz | 0 | 0 at every corner | macro bench |
+| clock to Q and power at tt, whole macro | 5 ns, 300 uW | 1.802 ns, 290.8 uW | macro bench |
 | read back at 0.72 V, picked code | 0 | 0 at every corner | trim bench |
-| picked code | | 3 (tt), 3 (ss, code 2 refused by calibration), 3 (ff), 7 (sf) | trim bench |
-| clock to Q at 0.72 V, picked code | 5 ns | 4.769 ns at ss_cold; 1.477 to 3.651 ns elsewhere | trim bench |
-| split at 0.72 V, picked code | 120 mV | 121.69 mV (ff_hot) to 156.90 mV (sf_cold) | trim bench |
-| split at 0.72 V, default code (stretch) | 120 mV | 124.38 to 145.51 mV | trim bench |
-| clock to Q at 0.72 V, default code (stretch) | 5 ns | 4.844 ns at ss_cold | trim bench |
-| bit errors at 0.65 V, tt (stretch) | 0 | 0, clock to Q 4.035 ns, split 115.7 mV | trim bench |
-| model against transistors, clock to Q at tt | 15% | 11.5% (model 1.593 ns) | model and macro benches |
-| model's split at the default code, tt | 120 mV | met; the replica strength fault brings it under | model bench |
+| picked code | | 0 (tt, ss, ff, fs), 4 (sf) | trim bench |
+| clock to Q at 0.72 V, picked code | 5 ns | 4.404 ns at ss_cold; 1.482 to 3.177 ns elsewhere | trim bench |
+| split at 0.72 V, picked code | 120 mV | 125.91 mV (ff_hot) to 148.13 mV (fs_hot) | trim bench |
+| split at 0.72 V, default code (stretch) | 120 mV | 130.45 to 159.27 mV | trim bench |
+| clock to Q at 0.72 V, default code (stretch) | 5 ns | 4.555 ns at ss_cold | trim bench |
+| bit errors at 0.65 V, tt (stretch) | 0 | 0, clock to Q 3.879 ns, split 124.4 mV | trim bench |
+| model against transistors, clock to Q at tt | 15% | 11.4% (model 1.597 ns) | model and macro benches |
+| model's split at the default code, tt | 120 mV | 155.44 mV | model bench |
 | march bench failed checks, reset unknowns | 0 | 0, 0 | march bench |
 | flow: violations, setup and hold slack | 0, 0, 0 | 0, 3.84 ns, 0.11 ns | flow bench |
 | hold margin, mean - 6 sigma | 40 mV | 219.7 mV | hold bench, 200 samples |
@@ -89,15 +89,22 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 ## Notes on the results
 
 The timer was reworked in this issue so that the replica bitline's discharge, not a buffer
-chain, sets the sense enable. Each trim code is now one replica stack, the split at the
-default code lies between 124 and 146 mV at every corner, and doubling the replica's
-strength moves the model's split at tt under 120 mV, which the planted fault checks. The
-cost is about 0.1 ns of clock to Q at ss_cold and about 10 uW of power at tt.
+chain, sets the sense enable, with one replica stack a code step. A fixed-seed mismatch run
+then showed the replica wordline up to 0.34 ns ahead of the real one at ss_cold, so the
+wordline drivers, the decoder's NAND2 and the input latches' outputs now use longer NMOS,
+which the kit's lv devices make stronger and steadier at ss_cold. That took clock to Q at
+ss_cold from 4.769 to 4.404 ns at the picked code. It also raised the split at the default
+code, so that doubling the replica's strength leaves the model's split at tt at 131.9 mV, over
+the 120 mV row that was to catch it. The fault is listed in `signoff/pending`, and four of
+the five processes now pick the fastest code.
 
-The CI of d09bb8d took 33.4 minutes of wall time and 233.0 CPU minutes (13,980 s of user
-time) on 8 cores (`nproc`), that of fd60d05 35.4 and 214.8, both over the 200 CPU minutes that a two-core machine allows
-(`ci_cpu_time` in `signoff/pending`). Rows and records that are not met are listed with their
-reasons in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
+The CI of cde7ce2 took 32.9 minutes of wall time and 202.1 CPU minutes (12,124 s of user
+time) on 8 cores (`nproc`) with nothing else running, and the CI of 1e4c5e0 31.2 minutes and
+193.0 CPU minutes (11,577 s) beside runs outside CI at the lowest priority. The same work on
+either side of the 200 CPU minutes that a two-core machine allows keeps `ci_cpu_time` open
+in `signoff/pending`; that of d09bb8d took 233.0. Rows and records that are not met are
+listed with their reasons in `signoff/pending`, which CI prints. The datasheet is
+`doc/datasheet.rst`.
 
 ## Runs outside CI
 
@@ -114,7 +121,7 @@ These make targets run longer sweeps whose results are recorded in the design no
 | `make schematic-plots` | the PNG drawings of the cell, sense amplifier, level converter and column periphery |
 
 The datasheet plots and trim table come from a sign-off run by
-`scripts/plot_datasheet.py --run build/signoff/sram16x16 --commit COMMIT`.
+`make datasheet-plots COMMIT=<commit of the run>` (`scripts/plot_datasheet.py`).
 
 ## Tools
 
