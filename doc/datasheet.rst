@@ -182,7 +182,9 @@ two must not be added into a window. The low phase is taken after a high phase t
 outlasts the access, and it covers the input latches reopening and the next decode. CEN
 and WEN timing, data hold and single address bits were not characterised. The table comes
 from ``make timing`` on commit 9784210, before the input latches' NMOS were lengthened in
-commit 1daaee7, and has not been taken again since.
+commit 1daaee7. A rerun on commit 1e4c5e0 finished at ff_hot, sf_cold and fs_hot only, where
+address hold moved by 0.035 ns at most and address setup by 0.08 ns at most (design notes,
+input timing after the replica wordline fix).
 
 .. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit cde7ce2 (ns)
    :header-rows: 1

@@ -759,6 +759,16 @@ Trim range and the replica fault after the replica wordline fix
    A timer that tracks the sf process better would let the range move toward the faster
    processes. We have not tried one.
 
+Timing order with mismatch on the adopted circuit
+   ``make mismatch-order MISMATCH_JOBS=4`` on a clean clone of commit 1e4c5e0 ran at nice 19
+   beside that commit's CI and three other runs on 2026-12-25 and took 4,041 s of wall time
+   and 9,825 s of user time. It ended in SIGNOFF PASS, every row met in all 20 samples at
+   both corners. Worst figures, ss_cold then ff_hot: replica wordline 0.0424 and 0.0661 ns
+   (0.446 ns at ss_cold on commit d862019), precharge wait 0.7328 and 0.2141 ns, latches
+   reopened 6.43 and 3.3846 ns after the edge, write window 1.7551 and 0.6003 ns, PRE_N after
+   power-up 0.4466 and 0.1956 mV, no read without SAE or DONE, and 0 bit errors at the
+   default code. The other three corners and more than 20 samples were not run.
+
 Trim model
 ----------
 
@@ -1571,6 +1581,12 @@ Whole macro at VDDL 0.65 V, run by ``make macro-0v65`` and never by CI
    1,034 CPU seconds with one other run sharing the cores. The CI of commit 1295fe1 gave 0
    errors and 4.085 ns at the project's setting.
 
+   On the current circuits, ``make macro-0v65`` on a clean clone of commit 1e4c5e0 (the
+   reworked timer, the replica wordline fix, the macro deck on gear at 2e-3), run at nice 19
+   beside its CI and other runs on 2026-12-25, read the pattern back with 0 errors, clock to
+   Q 4.0227 ns and 201.61 uW, in 789 CPU seconds. The column bench of the CI of cde7ce2 gave
+   0 errors and 3.879 ns at the same point.
+
 CPU time of the hold bench
    Each hold sample runs two short DC sweeps and then the Python measure of the margin,
    which took about 0.35 CPU seconds, most of it importing numpy. The measure now uses
@@ -1580,22 +1596,6 @@ CPU time of the hold bench
    of the earlier measure for the comparison) took 126.7 CPU seconds for 200 samples with
    the earlier measure and 95.3 s with the new one, so the CI saves about 2.6 CPU minutes
    over five corners. A DC step of 2 mV in place of 1 mV saved nothing measurable (97.0 s).
-
-Whole macro at VDDL 0.65 V, run by ``make macro-0v65`` and never by CI
-   The stretch row at VDDL 0.65 V is judged on the column bench, so the whole macro at that
-   supply runs outside CI. ``make macro-0v65`` (``signoff sim ... macro --corner tt --at
-   vdd=0.65``) on the tree of commit c2c5799, with the macro deck at reltol 7e-4, on
-   2026-12-25, read the pattern back with 0 errors, clock to Q 4.0922 ns and 196.28 uW, in
-   1,034 CPU seconds with one other run sharing the cores. The CI of commit 1295fe1 gave 0
-   errors and 4.085 ns at the project's setting.
-
-CPU time of the hold bench
-   The hold bench runs 200 samples at each corner, and each sample's DC sweeps took less CPU
-   than the Python measure that follows them: the measure took about 0.35 CPU seconds, most
-   of it importing numpy, against about 0.2 s for ngspice (``signoff sim ... hold --corner
-   tt -j 2``, 106 CPU seconds for 200 samples, 2026-12-25). The measure now uses plain
-   Python and takes about 0.06 CPU seconds. On the 200 transfer curves of that run it gave
-   the same margins as before to the printed 0.01 mV, which saves about 5 CPU minutes a CI.
 
 Integration settings of the macro deck (design review DR29)
    The macro carries no row at 0.72 V that the column bench does not also carry, so its deck
@@ -2243,6 +2243,41 @@ Crossings after the third timing rebuild
    0.035 mV against 0.000011 to 0.0063 mV, all far inside the row) moved since that run,
    which used gear integration; the cause was not studied.
 
+
+Crossings after the timer rework, before the replica wordline fix
+   ``make crossings CROSSING_JOBS=2`` on a clean clone of commit 533f549 (the reworked timer,
+   the trim command bench) ran from 19:48 to 20:28 UTC on 2026-12-25 beside up to nine other
+   simulations and took 2,411 s of wall time and 4,190 s of user time. sram_array_crossings
+   passed. sram16x16_crossings ended in SIGNOFF FAIL for two reasons:
+
+   - At slow_bcs the trim bench's column run at the picked code (3) stopped at 753.9 ns
+     with too small a time step at the internal node of the bench's CLK input buffer, the
+     kit buffer that had stopped the macro deck under trapezoidal integration. Every
+     column-bench row had no figure at that crossing.
+   - At fast_wcs the write window was 0.3993 ns against at least 0.4 ns. The same row had
+     missed there before the third timing rebuild (0.319 ns) and was mended by delaying
+     FOOT's return.
+
+   Every other row was met (hold margin, offset, standby, power-up, level converter hold and
+   the column rows at slow_cold and fast_hot_low). The replica wordline fix changed the
+   circuits after this run, so it was run again (next note).
+
+Crossings after the replica wordline fix
+   ``make crossings CROSSING_JOBS=2`` on a clean clone of commit 1e4c5e0 ran from 21:56 to
+   23:01 UTC on 2026-12-25 at nice 19 beside that commit's CI and three other runs, and took
+   3,850 s of wall time and 4,364 s of user time. Both configurations ended in SIGNOFF PASS.
+   The trim bench picked code 0 at all four crossings, and the column run at slow_bcs
+   finished this time. The tightest figures were the write window at fast_wcs, 0.4008 ns
+   against at least 0.4 ns, and the precharge wait at fast_wcs, 0.1339 ns against at least
+   0. The replica wordline led the real one by 0.0561 ns at most (fast_hot_low), the latches
+   reopened 6.2141 ns after the edge at most (slow_cold), clock to Q at the default code was
+   4.5548 ns at most and its split 136.17 mV at least. The hold margin's lowest mean was
+   269.96 mV and its largest sigma 8.5863 mV, the offset sigma 5.5303 mV at most, PRE_N
+   0.41231 mV at most, and the drawn array's standby 0.46222 uA at fast_wcs, all on 20
+   samples where sampled. The write window at fast_wcs is within 0.001 ns of its bound. The
+   time step failure at slow_bcs did not recur, but nothing in the deck prevents it, and
+   neither has been mended.
+
 Input timing
 ------------
 
@@ -2404,6 +2439,22 @@ Input timing, run of 2026-12-25
    measured after a high phase that outlasts the access, so a cycle shorter than the access
    (latches reopen 6.5 ns after the edge at ss_cold) is not covered by the sum of the two.
 
+
+Input timing after the replica wordline fix
+   ``make timing`` on a clean clone of commit 1e4c5e0 (the input latches' NMOS lengthened in
+   commit 1daaee7) ran at nice 19 beside that commit's CI and three other runs on
+   2026-12-25. At tt and ss_cold signoff stopped ngspice after its 30 minutes, which the
+   starved run could not meet, so those two corners have no new figures. The other three
+   gave, against the run of commit 9784210 (ns, setup, hold, data setup, high and low
+   minimum):
+
+   - ff_hot: 0.547, -0.697, 0.438, 0.198, 0.825 (was 0.484, -0.680, 0.469, 0.198, 0.825)
+   - sf_cold: 0.844, -1.049, 0.750, 0.411, 1.794 (was 1.016, -1.084, 1.094, 0.411, 1.809)
+   - fs_hot: 0.797, -1.084, 0.625, 0.333, 1.122 (was 0.719, -1.119, 0.703, 0.314, 1.122)
+
+   Hold moved by 0.035 ns at most and setup by 0.08 ns at most in the later direction, and
+   sf_cold gained 0.17 ns of address setup. The datasheet keeps the table of 9784210 and
+   says so. The run took 2,841 s of wall time and 2,122 s of user time.
 
 Measurements
 ------------

@@ -248,8 +248,8 @@ built yet is named by its row in ``signoff/pending``.
        missed ``replica_wordline`` at ss_cold, and the wordline drivers, the decoder's NAND2
        and the latch outputs now use longer NMOS (design notes, replica wordline under
        mismatch).
-     - the recorded mismatch run in the design notes; ``mismatch_replica_wordline`` in
-       ``signoff/pending`` until it has run on the adopted circuit
+     - the recorded mismatch runs in the design notes; on commit 1e4c5e0 every row held in
+       all 20 samples at both corners (replica wordline 0.066 ns at worst)
    * - DR33
      - The control and timer netlists held about as many comment lines as devices, with the
        history of earlier attempts.

@@ -92,7 +92,9 @@ The timer was reworked in this issue so that the replica bitline's discharge, no
 chain, sets the sense enable, with one replica stack a code step. A fixed-seed mismatch run
 then showed the replica wordline up to 0.34 ns ahead of the real one at ss_cold, so the
 wordline drivers, the decoder's NAND2 and the input latches' outputs now use longer NMOS,
-which the kit's lv devices make stronger and steadier at ss_cold. That took clock to Q at
+which the kit's lv devices make stronger and steadier at ss_cold. On commit 1e4c5e0
+`make mismatch-order` then met every row in all 20 samples at ss_cold and ff_hot (replica
+wordline 0.066 ns at worst), and `make crossings` ended in SIGNOFF PASS. That took clock to Q at
 ss_cold from 4.769 to 4.404 ns at the picked code. It also raised the split at the default
 code, so that doubling the replica's strength leaves the model's split at tt at 131.9 mV, over
 the 120 mV row that was to catch it. The fault is listed in `signoff/pending`, and four of
