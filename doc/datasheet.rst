@@ -243,7 +243,8 @@ processes and code 4, the default, for sf, and the calibration runs refused no c
 process keeps the slower code because its model split at 0.72 V and 85 C is the smallest of
 all (120.49 mV on the extracted worst cell at code 4). The other four processes would take
 an earlier code than 0 if there were one, so the trim range no longer reaches their fastest
-usable sense enable (design notes, trim range after the replica wordline fix).
+usable sense enable (design notes, trim range and the replica fault after the replica
+wordline fix).
 
 The table below gives, for every code and corner, whether the model's march passed with a
 worst-cell split of at least 120 mV, that split and the model's clock to Q, at VDDL 0.72 V
@@ -269,7 +270,7 @@ enable and Q15, which turns over about 4.3 ns after the CLK edge.
 Power, standby and margins
 --------------------------
 
-Power at tt, 100 MHz, alternating read and write, from both supplies, is 290 uW against
+Power at tt, 100 MHz, alternating read and write, from both supplies, is 291 uW against
 300 uW (290.8 uW in the macro bench of the CI of commit cde7ce2). The standby current of the
 array and the 16 column peripheries at ff_hot is under the 1 uA limit, and the hold noise
 margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples (270.0 mV, ff_hot)

@@ -94,11 +94,13 @@ then showed the replica wordline up to 0.34 ns ahead of the real one at ss_cold,
 wordline drivers, the decoder's NAND2 and the input latches' outputs now use longer NMOS,
 which the kit's lv devices make stronger and steadier at ss_cold. On commit 1e4c5e0
 `make mismatch-order` then met every row in all 20 samples at ss_cold and ff_hot (replica
-wordline 0.066 ns at worst), and `make crossings` ended in SIGNOFF PASS. That took clock to Q at
-ss_cold from 4.769 to 4.404 ns at the picked code. It also raised the split at the default
-code, so that doubling the replica's strength leaves the model's split at tt at 131.9 mV, over
-the 120 mV row that was to catch it. The fault is listed in `signoff/pending`, and four of
-the five processes now pick the fastest code.
+wordline 0.066 ns at worst), and `make crossings` ended in SIGNOFF PASS.
+
+The longer NMOS also took clock to Q at ss_cold from 4.769 to 4.404 ns at the picked code,
+and they raised the split at the default code, so that doubling the replica's strength
+leaves the model's split at tt at 131.9 mV, over the 120 mV row that was to catch it. The
+fault is listed in `signoff/pending`, and four of the five processes now pick the fastest
+code.
 
 The CI of cde7ce2 took 32.9 minutes of wall time and 202.1 CPU minutes (12,124 s of user
 time) on 8 cores (`nproc`) with nothing else running, and the CI of 1e4c5e0 31.2 minutes and
