@@ -1753,8 +1753,8 @@ Integration settings of the macro deck (design review DR29)
    of gear at 5e-4 in the CI of d09bb8d (0.9458, 3.4113 and 2.2400 ns). Gear at 1e-3 read
    back with 0 errors at those corners too (0.9452, 3.4160 and 2.2453 ns, 42,068, 37,381 and
    36,027 iterations). The macro deck now runs gear at 2e-3 with ``uic``. The margin to
-   the failing setting is a factor of 2.5 in tolerance, which the five corners above cover
-   and no other condition has been run at.
+   the failing setting is a factor of 2.5 in tolerance. Besides the five corners above, only
+   the whole macro at VDDL 0.65 V has run with it (note on the whole macro at 0.65 V).
 
 CPU time of the offset bench
    The offset bench searched -60 to +60 mV in 9 halvings, and at 200 samples a corner it

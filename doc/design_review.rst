@@ -217,8 +217,8 @@ built yet is named by its row in ``signoff/pending``.
      - The stretch row at 0.65 V is judged on the column bench and the whole macro at 0.65 V
        runs outside CI (``make macro-0v65``). The macro deck runs gear at reltol 2e-3 from its
        presets, compared with the project's setting at tt and ss_cold after the timer rework
-       (design notes, integration settings of the macro deck). The offset search takes about 4 transients a
-       sample in place of 7. The CI of commit d9c63d4 took 163.1 CPU minutes and 23.1
+       (design notes, integration settings of the macro deck). The offset search takes about
+       4 transients a sample in place of 7. The CI of commit d9c63d4 took 163.1 CPU minutes and 23.1
        minutes on 8 cores; an earlier CI of the same benches (c2c5799) took 175.5 and 24.9.
      - the CI's user and wall time with ``nproc``, in the design notes and the README;
        ``ci_cpu_time`` in ``signoff/pending``
