@@ -118,16 +118,18 @@ build/mismatch:
 	mkdir -p $@
 
 # INPUT TIMING
-# Outside CI. Setup, hold and the CLK phases for the datasheet, every corner at VDDL 0.72 V.
-# The record keeps signoff's output with the commit and the CPU and wall time of the run.
+# Outside CI. Setup and hold of every input in both directions and the CLK phases for the
+# datasheet, every corner at VDDL 0.72 V: five decks at five corners, one core a run. The
+# record keeps signoff's output with the commit and the CPU and wall time of the run.
 TIMING_CONFIG := timing/sram16x16_timing.toml
-TIMING_JOBS ?= 2
+TIMING_BENCHES := timing_address timing_cen timing_wen timing_data timing_clock
+TIMING_JOBS ?= $(JOBS)
 TIMING_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 TIMING_OUT := build/timing
 
 timing: all
 	mkdir -p $(TIMING_OUT)
-	command="signoff sim -j $(TIMING_JOBS) --out $(TIMING_OUT)/run --corner $(TIMING_CORNERS) --at vdd=0.72 $(TIMING_CONFIG) timing"; \
+	command="signoff sim -j $(TIMING_JOBS) --out $(TIMING_OUT)/run --corner $(TIMING_CORNERS) --at vdd=0.72 $(TIMING_CONFIG) $(TIMING_BENCHES)"; \
 	{ echo "$$command"; echo "commit $$(git describe --always --dirty), started $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
 	  /usr/bin/time -f "%e s wall, %U s user, %S s system" $$command 2>&1; \
 	  echo "finished $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee $(TIMING_OUT)/timing.txt

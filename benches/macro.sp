@@ -10,40 +10,43 @@ sram16x16 macro at 100 MHz, default trim code
 .include preset.spice
 
 * SUPPLIES
-* The bench's input buffers and Q loads share VDD, so their power is counted.
+* The input buffers and the Q-load buffers run from a bench supply of their own at VDD, so
+* only the macro's VDDL and VDD pins count as its power. The Q nets are still charged through
+* the macro's VDD pin.
 vvddl vddl 0 {vdd}
 vvdd vddh 0 {vddh}
+vvddb vddb 0 {vddh}
 
 * INPUT BUFFERS
-xbclk clk clk_s vddh 0 sg13g2_buf_2
-xbcen cen cen_s vddh 0 sg13g2_buf_2
-xbwen wen wen_s vddh 0 sg13g2_buf_2
-xba0 a0 a0_s vddh 0 sg13g2_buf_2
-xba1 a1 a1_s vddh 0 sg13g2_buf_2
-xba2 a2 a2_s vddh 0 sg13g2_buf_2
-xba3 a3 a3_s vddh 0 sg13g2_buf_2
-xbd0 d0 d0_s vddh 0 sg13g2_buf_2
-xbd1 d1 d1_s vddh 0 sg13g2_buf_2
-xbd2 d2 d2_s vddh 0 sg13g2_buf_2
-xbd3 d3 d3_s vddh 0 sg13g2_buf_2
-xbd4 d4 d4_s vddh 0 sg13g2_buf_2
-xbd5 d5 d5_s vddh 0 sg13g2_buf_2
-xbd6 d6 d6_s vddh 0 sg13g2_buf_2
-xbd7 d7 d7_s vddh 0 sg13g2_buf_2
-xbd8 d8 d8_s vddh 0 sg13g2_buf_2
-xbd9 d9 d9_s vddh 0 sg13g2_buf_2
-xbd10 d10 d10_s vddh 0 sg13g2_buf_2
-xbd11 d11 d11_s vddh 0 sg13g2_buf_2
-xbd12 d12 d12_s vddh 0 sg13g2_buf_2
-xbd13 d13 d13_s vddh 0 sg13g2_buf_2
-xbd14 d14 d14_s vddh 0 sg13g2_buf_2
-xbd15 d15 d15_s vddh 0 sg13g2_buf_2
+xbclk clk clk_s vddb 0 sg13g2_buf_2
+xbcen cen cen_s vddb 0 sg13g2_buf_2
+xbwen wen wen_s vddb 0 sg13g2_buf_2
+xba0 a0 a0_s vddb 0 sg13g2_buf_2
+xba1 a1 a1_s vddb 0 sg13g2_buf_2
+xba2 a2 a2_s vddb 0 sg13g2_buf_2
+xba3 a3 a3_s vddb 0 sg13g2_buf_2
+xbd0 d0 d0_s vddb 0 sg13g2_buf_2
+xbd1 d1 d1_s vddb 0 sg13g2_buf_2
+xbd2 d2 d2_s vddb 0 sg13g2_buf_2
+xbd3 d3 d3_s vddb 0 sg13g2_buf_2
+xbd4 d4 d4_s vddb 0 sg13g2_buf_2
+xbd5 d5 d5_s vddb 0 sg13g2_buf_2
+xbd6 d6 d6_s vddb 0 sg13g2_buf_2
+xbd7 d7 d7_s vddb 0 sg13g2_buf_2
+xbd8 d8 d8_s vddb 0 sg13g2_buf_2
+xbd9 d9 d9_s vddb 0 sg13g2_buf_2
+xbd10 d10 d10_s vddb 0 sg13g2_buf_2
+xbd11 d11 d11_s vddb 0 sg13g2_buf_2
+xbd12 d12 d12_s vddb 0 sg13g2_buf_2
+xbd13 d13 d13_s vddb 0 sg13g2_buf_2
+xbd14 d14 d14_s vddb 0 sg13g2_buf_2
+xbd15 d15 d15_s vddb 0 sg13g2_buf_2
 
 * TRIM CODE 4
 vtrim_hi trim_hi 0 {vddh}
-xbt0 trim0 0 vddh 0 sg13g2_buf_2
-xbt1 trim1 0 vddh 0 sg13g2_buf_2
-xbt2 trim2 trim_hi vddh 0 sg13g2_buf_2
+xbt0 trim0 0 vddb 0 sg13g2_buf_2
+xbt1 trim1 0 vddb 0 sg13g2_buf_2
+xbt2 trim2 trim_hi vddb 0 sg13g2_buf_2
 
 * MACRO
 xm clk cen wen a0 a1 a2 a3
@@ -51,37 +54,37 @@ xm clk cen wen a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl vddh 0 sram16x16
 
 * Q LOADS
-xlq0 ql0 q0 vddh 0 sg13g2_buf_2
+xlq0 ql0 q0 vddb 0 sg13g2_buf_2
 xcq0 q0 0 cparasitic c=10f
-xlq1 ql1 q1 vddh 0 sg13g2_buf_2
+xlq1 ql1 q1 vddb 0 sg13g2_buf_2
 xcq1 q1 0 cparasitic c=10f
-xlq2 ql2 q2 vddh 0 sg13g2_buf_2
+xlq2 ql2 q2 vddb 0 sg13g2_buf_2
 xcq2 q2 0 cparasitic c=10f
-xlq3 ql3 q3 vddh 0 sg13g2_buf_2
+xlq3 ql3 q3 vddb 0 sg13g2_buf_2
 xcq3 q3 0 cparasitic c=10f
-xlq4 ql4 q4 vddh 0 sg13g2_buf_2
+xlq4 ql4 q4 vddb 0 sg13g2_buf_2
 xcq4 q4 0 cparasitic c=10f
-xlq5 ql5 q5 vddh 0 sg13g2_buf_2
+xlq5 ql5 q5 vddb 0 sg13g2_buf_2
 xcq5 q5 0 cparasitic c=10f
-xlq6 ql6 q6 vddh 0 sg13g2_buf_2
+xlq6 ql6 q6 vddb 0 sg13g2_buf_2
 xcq6 q6 0 cparasitic c=10f
-xlq7 ql7 q7 vddh 0 sg13g2_buf_2
+xlq7 ql7 q7 vddb 0 sg13g2_buf_2
 xcq7 q7 0 cparasitic c=10f
-xlq8 ql8 q8 vddh 0 sg13g2_buf_2
+xlq8 ql8 q8 vddb 0 sg13g2_buf_2
 xcq8 q8 0 cparasitic c=10f
-xlq9 ql9 q9 vddh 0 sg13g2_buf_2
+xlq9 ql9 q9 vddb 0 sg13g2_buf_2
 xcq9 q9 0 cparasitic c=10f
-xlq10 ql10 q10 vddh 0 sg13g2_buf_2
+xlq10 ql10 q10 vddb 0 sg13g2_buf_2
 xcq10 q10 0 cparasitic c=10f
-xlq11 ql11 q11 vddh 0 sg13g2_buf_2
+xlq11 ql11 q11 vddb 0 sg13g2_buf_2
 xcq11 q11 0 cparasitic c=10f
-xlq12 ql12 q12 vddh 0 sg13g2_buf_2
+xlq12 ql12 q12 vddb 0 sg13g2_buf_2
 xcq12 q12 0 cparasitic c=10f
-xlq13 ql13 q13 vddh 0 sg13g2_buf_2
+xlq13 ql13 q13 vddb 0 sg13g2_buf_2
 xcq13 q13 0 cparasitic c=10f
-xlq14 ql14 q14 vddh 0 sg13g2_buf_2
+xlq14 ql14 q14 vddb 0 sg13g2_buf_2
 xcq14 q14 0 cparasitic c=10f
-xlq15 ql15 q15 vddh 0 sg13g2_buf_2
+xlq15 ql15 q15 vddb 0 sg13g2_buf_2
 xcq15 q15 0 cparasitic c=10f
 
 * POWER-UP STATE OF THE ENABLE LATCHES
@@ -121,12 +124,16 @@ xcq15 q15 0 cparasitic c=10f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvddl) i(vvdd)
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvddl) i(vvdd) i(vvddb)
 run
 meas tran i_vddl avg i(vvddl) from=$&power_from to=$&power_to
 meas tran i_vdd avg i(vvdd) from=$&power_from to=$&power_to
-let power_uw = -(i_vddl * vddl_v + i_vdd * vddh_v) * 1e6
-print power_uw
+meas tran i_vddb avg i(vvddb) from=$&power_from to=$&power_to
+let power_vddl_uw = -i_vddl * vddl_v * 1e6
+let power_vdd_uw = -i_vdd * vddh_v * 1e6
+let power_uw = power_vddl_uw + power_vdd_uw
+let bench_drivers_uw = -i_vddb * vddh_v * 1e6
+print power_vddl_uw power_vdd_uw power_uw bench_drivers_uw
 let clk = v(clk)
 let q0 = v(q0)
 let q1 = v(q1)

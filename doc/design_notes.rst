@@ -753,11 +753,57 @@ Trim range and the replica fault after the replica wordline fix
      in SIGNOFF FAIL (exit 2). The fault moves the split by 23.5 mV, so the row catches it
      only while the default code holds less than that over 120 mV at tt. Four more replica
      stacks would bring it there, but sf would then need a code beyond 7. The fault stays
-     planted and is listed in ``signoff/pending``, since the design is not made weaker to
-     catch it.
+     planted and was listed in ``signoff/pending``, since the design is not made weaker to
+     catch it, until the row was judged at every corner (note below).
 
    A timer that tracks the sf process better would let the range move toward the faster
    processes. We have not tried one.
+
+The replica fault judged at every corner (design review DR34)
+   The default code must read untrimmed at every corner, so ``model_split_default`` is now
+   judged at all five corners rather than at tt alone. No circuit changed. We ran the model
+   bench at the five corners (``signoff sim signoff/sram16x16.toml model --corner
+   tt,ss_cold,ff_hot,sf_cold,fs_hot``, 2026-12-26) on the tree of commit 72fc38c, and again
+   on a copy with ``tests/faults/replica_strength.patch`` applied and rebuilt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Split, mV
+        - Split with the fault, mV
+        - Timer at code 4, ns
+        - Timer with the fault, ns
+      * - tt
+        - 155.44
+        - 131.91
+        - 0.6382
+        - 0.5353
+      * - ss_cold
+        - 143.23
+        - 122.97
+        - 1.9862
+        - 1.6409
+      * - ff_hot
+        - 174.18
+        - 150.31
+        - 0.3340
+        - 0.2905
+      * - sf_cold
+        - 131.61
+        - 103.04
+        - 1.4848
+        - 1.0727
+      * - fs_hot
+        - 159.36
+        - 141.95
+        - 0.7763
+        - 0.6963
+
+   The fault moves the split most at sf_cold, where the replica stacks' slow NMOS set most
+   of the timer's delay, and there it falls 17 mV under the row. The nominal model keeps
+   11.6 mV over the row at that corner. The fault is caught again, so no second slip was
+   planted.
 
 Timing order with mismatch on the adopted circuit
    ``make mismatch-order MISMATCH_JOBS=4`` on a clean clone of commit 1e4c5e0 ran at nice 19
@@ -2282,92 +2328,112 @@ Input timing
 ------------
 
 Criteria of the input timing
-   The datasheet's setup, hold and CLK phase figures come from ``benches/timing_inputs.sp``,
-   which holds the circuit of the column bench (the drawn, extracted column 15, the load of
-   the other 15, decoder, timer and control) at trim code 4. Every input comes through a kit
-   buffer from VDD, and every time is taken between the 50% points of 0.1 ns ramps at the
-   buffer inputs, so the buffers' own delay largely cancels. Column 15 starts from the
-   checkerboard, so row 0 holds 0 and row 15 holds 1, and all four address bits switch
-   together between the two rows. The runs are at VDDL 0.72 V with each corner's VDD and
-   temperature.
+   The datasheet's setup, hold and CLK phase figures come from five decks,
+   ``benches/timing_address.sp``, ``timing_cen.sp``, ``timing_wen.sp``, ``timing_data.sp`` and
+   ``timing_clock.sp``, each of which sets a range of searches and includes
+   ``benches/timing_inputs.spice``. That file holds the circuit of the column bench (the drawn,
+   extracted column 15, the load of the other 15, decoder, timer and control) at trim code 4
+   and the searches. The five decks run side by side, one core each. Every input comes through
+   a kit buffer from VDD, and every time is taken between the 50% points of 0.1 ns ramps at
+   the buffer inputs, so the buffers' own delay largely cancels. Column 15 starts from the
+   checkerboard, so row 0 holds 0 and row 15 (the worst cell) holds 1, and all four address
+   bits switch together between the two rows. The runs are at VDDL 0.72 V with each corner's
+   VDD and temperature.
 
    An access passes when both of these hold:
 
    - Q is within 10% of VDD of the value read, 10 ns after its CLK edge or at the next
-     rising edge if that comes first.
+     rising edge if that comes first. Where the second CLK edge must start no access, Q must
+     keep the value of the first read.
    - At the end of the run every cell of column 15 keeps its data, with q - qb of the preset
      sign and at least VDDL/2. After a write the written cell must hold the new value.
 
-   Each figure is the smallest time at which every access of its sequence passes. Edges are
-   10 ns apart unless the figure moves them.
+   Each sequence has two CLK edges at 2 and 12 ns, each 5 ns high, and the first edge always
+   reads. Setup is the time before the second edge at which the input moves to the level
+   that the second access needs, and hold the time after it at which the input leaves that
+   level (negative: before the edge). Rise and fall name the direction of that timed edge.
+   Inputs that the figure does not time move at 4 ns, while the first access holds the
+   latches closed.
 
    .. list-table::
       :header-rows: 1
 
-      * - Figure
-        - Sequence
-        - Time searched
-      * - setup_ns
-        - read row 0 at 2 ns, read row 15 at 12 ns, CLK high for 5 ns
-        - A moves to row 15 this long before the second edge
-      * - hold_ns
-        - the same reads, A at row 15 from 4 ns
-        - A returns to row 0 this long after the second edge (negative: before it)
-      * - high_min_ns
-        - read row 15 at 2 ns, then row 0, A moving at 4 ns
-        - both CLK high phases
-      * - low_min_ns
-        - read row 15 at 2 ns with CLK high for 8 ns, then row 0, A moving at 4 ns
-        - CLK low phase before the second edge
-      * - d_setup_ns
-        - read row 0 at 2 ns, then WEN low and a write of 0 into row 15 at 12 ns
-        - D falls this long before the second edge
+      * - Figures
+        - First edge
+        - Second edge
+      * - a_setup_rise_ns, a_hold_fall_ns
+        - read row 0
+        - read row 15, A rising to it, or leaving it by falling
+      * - a_setup_fall_ns, a_hold_rise_ns
+        - read row 15
+        - read row 0, A falling to it, or leaving it by rising
+      * - cen_setup_fall_ns, cen_hold_rise_ns
+        - read row 15
+        - read row 0, CEN falling to low before the edge, or rising after it
+      * - cen_setup_rise_ns, cen_hold_fall_ns
+        - read row 15
+        - no access (CEN high), Q keeps 1 with A at row 0
+      * - wen_setup_fall_ns, wen_hold_rise_ns
+        - read row 0
+        - write 0 into row 15
+      * - wen_setup_rise_ns, wen_hold_fall_ns
+        - read row 15
+        - read row 0 with D at 1, so that a write would flip row 0
+      * - d_setup_fall_ns, d_hold_rise_ns
+        - read row 0
+        - write 0 into row 15, which holds 1
+      * - d_setup_rise_ns, d_hold_fall_ns
+        - read row 15
+        - write 1 into row 0, which holds 0
+      * - clk_high_min_ns
+        - read row 15
+        - read row 0; both CLK high phases searched
+      * - clk_low_min_ns
+        - read row 15 with CLK high for 8 ns
+        - read row 0; the CLK low phase before it searched
 
    The 8 ns high phase of the low-phase sequence outlasts the 7 ns of latch_reopen, so the
    first access has ended when CLK falls. The low phase then covers the latches reopening,
-   the new address passing them and its decode. Setup is taken with the address rising to
-   row 15 and hold with it falling back to row 0, so both judge the read of the worst cell.
-   The two use opposite edges of the input path and can add up to less than zero. The
-   opposite directions, CEN and WEN timing, D hold, single address bits, other codes and
-   supplies, and mismatch are not run.
+   the new address passing them and its decode. Each input's setup in one direction and its
+   hold in the other time the same edge of its input path. The address reaches the worst
+   cell's row 15 by rising and leaves it by falling; its falling setup and rising hold read
+   row 0, reached from row 15. Single address bits, other codes and supplies, and mismatch
+   are not run.
 
-   Each search halves a bracket 7 or 8 times, which leaves 16 to 20 ps. After the halvings
-   an end of the bracket that no run has confirmed is run as well. Without a failing and a
-   passing run nothing is printed, so a figure outside its bracket shows as a missing figure.
-   The search assumes one boundary inside the bracket and does not check it.
+   Each search halves a bracket 7 or 8 times. After the halvings an end of the bracket that
+   no run has confirmed is run as well. Without a failing and a passing run nothing is
+   printed, so a figure outside its bracket shows as a missing figure. The search assumes
+   one boundary inside the bracket and does not check it.
 
    .. list-table::
       :header-rows: 1
 
-      * - Figure
+      * - Figures
         - Bracket (ns)
         - Halvings
         - Resolution (ps)
-      * - setup_ns
+      * - every setup
         - -0.5 to 3.5
         - 8
         - 15.6
-      * - hold_ns
-        - -3 to 1.5
+      * - every hold
+        - -3.5 to 1.5
         - 8
-        - 17.6
-      * - high_min_ns
+        - 19.5
+      * - clk_high_min_ns
         - 0.12 to 2.6
         - 7
         - 19.4
-      * - low_min_ns
+      * - clk_low_min_ns
         - 0.2 to 4.2
         - 8
         - 15.6
-      * - d_setup_ns
-        - -1 to 3
-        - 8
-        - 15.6
 
-   ``tests/test_timing_inputs.py`` runs the same searches around an ideal register and checks
-   that setup and hold follow a known shift of the address edges in both directions, that a
-   boundary outside both brackets and a cell that loses its data print no figure, and that a
-   garbled figure is refused.
+   ``tests/test_timing_inputs.py`` runs searches 1 to 16 around an ideal macro (a master and
+   a slave stage for each input, with rows 0 and 15 writable) and checks that every setup and
+   hold follows a known shift of the input edges in both directions, that a boundary outside
+   every bracket and a cell that loses its data print no figure, and that a garbled figure is
+   refused. The CLK phase searches do not move with the input edges and are not run there.
 
 Input timing, run of 2026-12-25
    A first run on commit 62d091b was stopped after the hold search at ss_cold passed at its

@@ -4,10 +4,13 @@ Design review
 The plan of the macro was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through the plan and reported only faults they could show. A
 second review of the plan added four cases (C1 to C4 below). A review of the first built
-macro and of the changed plan added DR14 to DR27, and a review of the timing rebuild and
-the drawn array added DR28 to DR33. Each finding is listed with its
-failing case, its severity, the fix, and the test or run that covers it. A run that is not
-built yet is named by its row in ``signoff/pending``.
+macro and of the changed plan added DR14 to DR27, a review of the timing rebuild and the
+drawn array added DR28 to DR33, and a review of the production trim and of the plan beyond
+the specification added DR34 to DR41. Each finding is listed with its failing case, its
+severity, the fix, and the test or run that covers it. A run that is not built yet is named
+by its row in ``signoff/pending``. DR36 to DR41 concern the drawn periphery, the margin
+for wiring, the CI time and the bypass mode. Their fixes are planned and, except where a
+row says otherwise, not yet built or covered.
 
 .. list-table::
    :header-rows: 1
@@ -67,11 +70,9 @@ built yet is named by its row in ``signoff/pending``.
    * - DR8
      - A timer slip moves model and transistors alike, so no item goes from pass to fail.
      - minor
-     - A project row on the model bench (model split at the default code, at least 120 mV
-       at tt) is the target of that planted fault.
-     - ``model_split_default`` on the model bench and the ``replica_strength`` fault, which
-       it caught after the timer rework (DR30) and no longer catches since the replica
-       wordline fix (``signoff/pending``)
+     - A project row on the model bench (model split at the default code, at least 120 mV)
+       is the target of that planted fault. It is judged at every corner since DR34.
+     - ``model_split_default`` on the model bench and the ``replica_strength`` fault (DR34)
    * - DR9
      - split_mv reads the latch's regeneration behind half-open isolation devices.
      - minor
@@ -256,6 +257,76 @@ built yet is named by its row in ``signoff/pending``.
      - minor
      - Their comments are labels and short reasons; the history is in the design notes.
      - ``spice/sram_ctrl.spice`` and ``spice/sram_timer.spice``
+   * - DR34
+     - The replica stacks made twice as strong take the model's default-code split at tt
+       from 155.44 to 131.91 mV, over the 120 mV row, which was judged at tt alone.
+     - serious
+     - ``model_split_default`` is judged at every corner, because the default code must
+       read untrimmed everywhere. The design was not changed. With the fault the model's
+       split at sf_cold falls from 131.61 to 103.04 mV.
+     - the faults check of ``signoff/sram16x16.toml`` (``replica_strength``)
+   * - DR35
+     - Setup was searched with the address rising to row 15 and hold with it falling back,
+       so the opposite directions, CEN and WEN timing and data hold were never run, and tt
+       and ss_cold were not rerun after the input latches changed.
+     - serious
+     - ``make timing`` searches setup and hold of the address in both directions, of CEN,
+       of WEN and of D, and the CLK phases, at the five corners. The datasheet gives the
+       worst direction of each input.
+     - the recorded run of ``make timing`` (design notes, input timing)
+   * - DR36
+     - The replica bitline carries the array's 22.45 fF only, while the drawn periphery will
+       add about 4 to 7 fF of Metal2 bitline that slows the real bitline alone. sf keeps
+       0.49 mV over the split row at its worst point.
+     - serious
+     - The replica bitline takes the extracted capacitance of the drawn slice's bitline
+       section in the benches, and a drawn copy of it in the whole macro. Clock to Q is
+       budgeted at the code that the procedure then picks.
+     - planned with the drawn periphery, not yet covered
+   * - DR37
+     - 290.8 uW at tt leaves 9.2 uW under the 300 uW row, while the control, timer, decoder
+       and data latches carry wire loads on 19 nets of 240 instances.
+     - serious
+     - The macro bench prints its power by supply. Every net of those blocks gets a wire
+       estimate, a recorded run gives the power by block, and the power at tt is cut to
+       at most 270 uW with clock to Q at ss_cold at most 4.5 ns at the picked code.
+     - ``power_vddl_uw`` and ``power_vdd_uw`` on the macro bench; the rest is planned, not
+       yet covered
+   * - DR38
+     - The recorded CIs took 163.1 to 202.1 CPU minutes against 200 on two cores, and every
+       planned step adds runs.
+     - serious
+     - Each landing records the CPU time of its CI and keeps it within 200 CPU minutes. The
+       Liberty characterisation will be a make target outside CI.
+     - the recorded CPU time of each landing's CI (``ci_cpu_time`` while any is over);
+       the Liberty target is planned
+   * - DR39
+     - In the bypass mode, VDDL up with VDD off forward-biases the VDDL header's junction
+       into a well at 0 V and back-powers VDD.
+     - serious
+     - The headers' wells and gate drivers take a local rail at the higher of VDD and VDDL,
+       and the VDD header stays off while VDD is absent. A power-up bench covers both
+       supply orders and VDD off.
+     - planned with the bypass mode, not yet covered
+   * - DR40
+     - The off VDD header's leakage at ff_hot feeds the array from VDD, so the standby row,
+       which counts VDDL alone, reads lower as the leak grows.
+     - serious
+     - The VDD header is sized against standby first, the VDDL header against a stated drop
+       at ss_cold with the kit's MIM decoupling, and a project row holds the current into
+       the array rail through both headers at ff_hot to at most 1 uA.
+     - planned with the bypass mode, not yet covered
+   * - DR41
+     - Smaller gaps of the later plan: the trim search stops at VDDL 0.88 V, the kit's flow
+       corners lie outside the macro's range, the rule bench sees only the array, probed
+       periphery nets need labels, the column load must follow the extracted slice, the
+       bypass inrush is unbounded, and the pin table omits VDD-swing inputs.
+     - minor
+     - A calibration run over the bypass supply range, Liberty at the macro's own named
+       conditions, the rule bench on each drawn block, labelled nets, 15 times the slice's
+       capacitance in ``sram_colload``, a staged VDD header and VDD-swing inputs in the
+       pin table.
+     - planned, not yet covered
    * - C1
      - The input latches reopen at the falling CLK edge while a long access at ss_cold with a
        3 ns high phase is still writing, so new data reaches the write drivers.

@@ -6,30 +6,62 @@ import tomllib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "timing_inputs.sp"
-FIGURE = re.compile(r"^(setup_ns|hold_ns|high_min_ns|low_min_ns|d_setup_ns)\s*=\s*(\S+)\s*$", re.M)
+BODY = ROOT / "benches" / "timing_inputs.spice"
+DECKS = ["address", "cen", "wen", "data", "clock"]
+INPUTS = ["a", "cen", "wen", "d"]
+EDGES = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
+INPUT_FIGURES = [f"{name}_{edge}_ns" for name in INPUTS for edge in EDGES]
+FIGURE = re.compile(r"^((?:%s)_(?:setup|hold)_(?:rise|fall)_ns|clk_high_min_ns|clk_low_min_ns)\s*=\s*(\S+)\s*$"
+                    % "|".join(INPUTS), re.M)
 SETUP_RESOLUTION_NS = 4 / 2 ** 8
-HOLD_RESOLUTION_NS = 4.5 / 2 ** 8
+HOLD_RESOLUTION_NS = 5 / 2 ** 8
 
-# An ideal register in place of the macro: the master follows A while CLK is under 30% of VDD,
-# and the slave follows the master while CLK is over 70% and CLK slowed by an RC is high. Every
-# cell holds its preset state.
+# An ideal macro in place of the real one. A master stage for each input (A, CEN, WEN, D)
+# follows its input while CLK is under 30% of VDD. A slave stage follows the master while CLK is
+# over 70% and CLK slowed by an RC is over 30%, and the access acts once the slowed CLK is over
+# 80%: with CEN low, a read drives Q to the addressed cell (row 0 or row 15), and a write
+# drives that cell to D. Rows 0 and 15 are capacitors that writes change; the other cells are
+# sources holding the checkerboard.
+def _high(node, level):
+    return f"(1 + tanh(50 * (v({node}) - {level} * v(vddh)))) / 2"
+
+
+def _low(node, level):
+    return f"(1 - tanh(50 * (v({node}) - {level} * v(vddh)))) / 2"
+
+
+SLAVE_OPEN = f"{_high('clk_late', 0.3)} * {_high('clk_s', 0.7)}"
+ACTS = f"{_high('clk_late', 0.8)} * {_high('clk_s', 0.7)} * {_low('s_cen', 0.5)}"
+ROW = "v(s_a) / v(vddh)"
 REGISTER = """
 rclk clk_s clk_late 10k
 cclk clk_late 0 10f
-bmaster 0 master i = 1m * (v(a_s) - v(master)) * (1 - tanh(50 * (v(clk_s) - 0.3 * v(vddh)))) / 2
-cmaster master 0 10f
-rmaster master 0 1g
-bslave 0 slave i = 1m * (v(master) - v(slave)) * (1 + tanh(50 * (v(clk_late) - v(vddh) / 2))) / 2
-+ * (1 + tanh(50 * (v(clk_s) - 0.7 * v(vddh)))) / 2
-cslave slave 0 10f
-rslave slave 0 1g
-eq q15 0 slave 0 1
-xcol vddl column_cells
-.subckt column_cells vddl
+""" + "".join(f"""bm_{name} 0 m_{name} i = 1m * (v({name}_s) - v(m_{name})) * {_low('clk_s', 0.3)}
+cm_{name} m_{name} 0 10f
+rm_{name} m_{name} 0 1g
+bs_{name} 0 s_{name} i = 1m * (v(m_{name}) - v(s_{name})) * {SLAVE_OPEN}
+cs_{name} s_{name} 0 10f
+rs_{name} s_{name} 0 1g
+""" for name in INPUTS) + f"""bq 0 q15 i = 1m * (({ROW} * v(c15) + (1 - {ROW}) * v(c0)) * v(vddh) / v(vddl) - v(q15))
++ * {ACTS} * {_high('s_wen', 0.5)}
+cq q15 0 10f
+rq q15 0 1g
+bw0 0 c0 i = 1m * (v(s_d) * v(vddl) / v(vddh) - v(c0)) * {ACTS} * {_low('s_wen', 0.5)} * (1 - {ROW})
+cc0 c0 0 10f
+rc0 c0 0 1t
+bw15 0 c15 i = 1m * (v(s_d) * v(vddl) / v(vddh) - v(c15)) * {ACTS} * {_low('s_wen', 0.5)} * {ROW}
+cc15 c15 0 10f
+rc15 c15 0 1t
+.ic v(c0)=0 v(c15)={{vdd}}
+xcol vddl c0 c15 column_cells
+.subckt column_cells vddl c0 c15
+e0q xc0_q 0 c0 0 1
+b0qb xc0_qb 0 v = v(vddl) - v(c0)
+e15q xc15_q 0 c15 0 1
+b15qb xc15_qb 0 v = v(vddl) - v(c15)
 """ + "".join(
     f"vq{row} xc{row}_q 0 {{{row % 2} * vdd}}\nvqb{row} xc{row}_qb 0 {{{1 - row % 2} * vdd}}\n"
-    for row in range(16)) + ".ends\n"
+    for row in range(1, 15)) + ".ends\n"
 
 
 def figures_from_log(text):
@@ -46,17 +78,14 @@ def figures_from_log(text):
 
 
 def register_deck(input_delay_ns, register=REGISTER):
-    """The bench's stimulus and search around the ideal register, searches 1 and 2 only."""
-    text = BENCH.read_text()
+    """The bench's stimulus and searches 1 to 16 around the ideal macro."""
+    text = BODY.read_text()
     start = text.index("* INPUT BUFFERS")
     end = text.index("* The stop time")
-    params = ".param first_search=1 last_search=5 input_delay=0"
-    assert text.count(params) == 1, "the search parameters of the bench have changed"
-    text = text.replace(params, f".param first_search=1 last_search=2 input_delay={input_delay_ns}")
-    header = ".param vdd=0.72 vddh=1.2\n"
-    title, body = text[:start].split("\n", 1)
-    body = "".join(line for line in body.splitlines(keepends=True) if not line.startswith(".include"))
-    return f"{title}\n{header}{body}{register}{text[end:]}"
+    body = "".join(line for line in text[:start].splitlines(keepends=True) if not line.startswith(".include"))
+    header = (".param vdd=0.72 vddh=1.2\n"
+              f".param first_search=1 last_search=16 input_delay={input_delay_ns}\n")
+    return f"sram16x16 input timing around an ideal macro\n{header}{body}{register}{text[end:]}.end\n"
 
 
 def run_deck(tmp_path, input_delay_ns, register=REGISTER):
@@ -68,32 +97,40 @@ def run_deck(tmp_path, input_delay_ns, register=REGISTER):
 
 
 # KNOWN DELAY
-# A edges moved later by input_delay need that much more setup and allow that much less hold.
-# The register's own setup and hold fall out of the differences. A negative input_delay is
-# avoided, because ngspice reads a negative .csparam value as a device line.
+# Every input edge moved later by input_delay needs that much more setup and allows that much
+# less hold, in both directions of each input. The ideal macro's own setup and hold fall out of
+# the differences. A negative input_delay is avoided, because ngspice reads a negative
+# .csparam value as a device line. The CLK phase searches (17 and 18) do not move with the
+# input edges and are not run here.
 
-def test_setup_and_hold_follow_a_known_delay_in_both_signs(tmp_path):
-    base = figures_from_log(run_deck(tmp_path, 0.3))
-    later = figures_from_log(run_deck(tmp_path, 0.7))
-    earlier = figures_from_log(run_deck(tmp_path, 0))
-    assert later["setup_ns"] - base["setup_ns"] == pytest.approx(0.4, abs=2 * SETUP_RESOLUTION_NS)
-    assert earlier["setup_ns"] - base["setup_ns"] == pytest.approx(-0.3, abs=2 * SETUP_RESOLUTION_NS)
-    assert later["hold_ns"] - base["hold_ns"] == pytest.approx(-0.4, abs=2 * HOLD_RESOLUTION_NS)
-    assert earlier["hold_ns"] - base["hold_ns"] == pytest.approx(0.3, abs=2 * HOLD_RESOLUTION_NS)
+@pytest.fixture(scope="module")
+def shifted(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("shift")
+    return {delay: figures_from_log(run_deck(tmp_path, delay)) for delay in (0, 0.3, 0.7)}
 
 
-def test_delay_outside_both_brackets_prints_no_figure(tmp_path):
+@pytest.mark.parametrize("figure", INPUT_FIGURES)
+def test_every_input_search_follows_a_known_delay_in_both_signs(shifted, figure):
+    base, later, earlier = shifted[0.3][figure], shifted[0.7][figure], shifted[0][figure]
+    sign = 1 if "_setup_" in figure else -1
+    resolution = SETUP_RESOLUTION_NS if sign > 0 else HOLD_RESOLUTION_NS
+    assert later - base == pytest.approx(sign * 0.4, abs=2 * resolution)
+    assert earlier - base == pytest.approx(-sign * 0.3, abs=2 * resolution)
+
+
+def test_delay_outside_every_bracket_prints_no_figure(tmp_path):
     log = run_deck(tmp_path, 4)
-    assert "setup_ns search: no pass and fail boundary" in log
-    assert "hold_ns search: no pass and fail boundary" in log
+    for figure in INPUT_FIGURES:
+        assert f"{figure} search: no pass and fail boundary" in log
     assert figures_from_log(log) == {}
 
 
 def test_a_lost_cell_fails_every_transient(tmp_path):
-    flipped = REGISTER.replace("vq0 xc0_q 0 {0 * vdd}", "vq0 xc0_q 0 {1 * vdd}")
+    flipped = REGISTER.replace("vq7 xc7_q 0 {1 * vdd}", "vq7 xc7_q 0 {0 * vdd}")
     assert flipped != REGISTER
     log = run_deck(tmp_path, 0.3, flipped)
     assert "passes" not in log
+    assert "fails" in log
     assert figures_from_log(log) == {}
 
 
@@ -109,15 +146,27 @@ def test_timing_runs_the_signed_off_circuit():
     assert timing["cell"] == main["cell"]
     assert timing["spice"] == main["spice"]
     assert "spec" not in timing
-    assert [bench["deck"] for bench in timing["bench"]] == ["benches/timing_inputs.sp"]
+    assert [bench["deck"] for bench in timing["bench"]] == [f"benches/timing_{deck}.sp" for deck in DECKS]
+
+
+def test_the_decks_split_the_searches_in_order():
+    ranges = []
+    for deck in DECKS:
+        text = (ROOT / "benches" / f"timing_{deck}.sp").read_text()
+        found = re.findall(r"^\.param first_search=(\d+) last_search=(\d+) input_delay=0$", text, re.M)
+        assert len(found) == 1, deck
+        assert ".include timing_inputs.spice" in text
+        ranges.append(tuple(int(number) for number in found[0]))
+    assert [low for low, _ in ranges] == [1] + [high + 1 for _, high in ranges[:-1]]
+    assert ranges[-1][1] == 18
 
 
 # GARBLED RESULTS
 
 @pytest.mark.parametrize("text", [
-    "setup_ns = nan\n",
-    "setup_ns = 1.2.3\n",
-    "hold_ns = 0.1\nhold_ns = 0.2\n",
+    "a_setup_rise_ns = nan\n",
+    "cen_hold_fall_ns = 1.2.3\n",
+    "d_hold_rise_ns = 0.1\nd_hold_rise_ns = 0.2\n",
 ])
 def test_garbled_figures_raise(text):
     with pytest.raises(ValueError):
@@ -125,5 +174,7 @@ def test_garbled_figures_raise(text):
 
 
 def test_figures_are_read_from_a_log():
-    log = "setup_ns search: 1.5 ns passes\nsetup_ns = 8.515625e-01\nhold_ns = -3.2e-01\n"
-    assert figures_from_log(log) == {"setup_ns": pytest.approx(0.8515625), "hold_ns": pytest.approx(-0.32)}
+    log = ("wen_setup_fall_ns search: 1.5 ns passes\nwen_setup_fall_ns = 8.515625e-01\n"
+           "a_hold_rise_ns = -3.2e-01\nclk_low_min_ns = 1.4\n")
+    assert figures_from_log(log) == {"wen_setup_fall_ns": pytest.approx(0.8515625),
+                                     "a_hold_rise_ns": pytest.approx(-0.32), "clk_low_min_ns": pytest.approx(1.4)}

@@ -1,14 +1,21 @@
-sram16x16 input timing: address setup and hold, CLK high and low phases, data setup
+* sram16x16 input timing: the circuit and searches that the timing decks include
+* Each deck (benches/timing_*.sp) has its own title and sets first_search, last_search and
+* input_delay before it includes this file.
 .include ../spice/sram_colload.spice
 .include ../spice/sram_periph.spice
 .include ../spice/sram_decoder.spice
 .include ../spice/sram_timer.spice
 .include ../spice/sram_ctrl.spice
 
-* SEARCH
-* Searches 1 to 5 print setup_ns, hold_ns, high_min_ns, low_min_ns and d_setup_ns.
-* input_delay (ns) moves every A and D edge later.
-.param first_search=1 last_search=5 input_delay=0
+* SEARCHES
+* Each search prints one figure (ns):
+*  1 a_setup_rise_ns    2 a_setup_fall_ns    3 a_hold_rise_ns     4 a_hold_fall_ns
+*  5 cen_setup_rise_ns  6 cen_setup_fall_ns  7 cen_hold_rise_ns   8 cen_hold_fall_ns
+*  9 wen_setup_rise_ns 10 wen_setup_fall_ns 11 wen_hold_rise_ns  12 wen_hold_fall_ns
+* 13 d_setup_rise_ns   14 d_setup_fall_ns   15 d_hold_rise_ns    16 d_hold_fall_ns
+* 17 clk_high_min_ns   18 clk_low_min_ns
+* A setup figure names the direction of the input edge before CLK rises, a hold figure that of
+* the edge after it. input_delay (ns) moves every A, CEN, WEN and D edge later.
 
 * SUPPLIES
 vvddl vddl 0 {vdd}
@@ -18,7 +25,7 @@ vvdd vddh 0 {vddh}
 * The control section rewrites these sources for every transient. All of A[3:0] move together,
 * between row 0 (holding 0 in column 15) and row 15 (holding 1).
 vclk_s clk_s 0 pwl(0 0 1n 0)
-vcen_s cen_s 0 0
+vcen_s cen_s 0 pwl(0 0 1n 0)
 vwen_s wen_s 0 pwl(0 {vddh} 1n {vddh})
 va_s a_s 0 pwl(0 0 1n 0)
 vd_s d_s 0 pwl(0 0 1n 0)
@@ -94,36 +101,63 @@ let vdd = @vvddl[dc]
 let vddh = @vvdd[dc]
 let search = first_search
 while search le last_search
-  * BRACKET AND FIGURE
-  if search eq 1
-    set figure = setup_ns
-    let low = -0.5
-    let high = 3.5
-    let halvings = 8
+  * FIGURE AND BRACKET
+  * Searches 1 to 16 come in fours, one input each (A, CEN, WEN, D): setup with the input
+  * rising, setup with it falling, hold with it rising, hold with it falling. rise says the
+  * direction of the timed edge, and at_edge the input's level at the second CLK edge.
+  let input = floor((search - 1) / 4)
+  let kind = search - 1 - 4 * input
+  let rise = (kind eq 0) + (kind eq 2)
+  let setup = (kind lt 2)
+  let at_edge = rise
+  if setup eq 0
+    let at_edge = 1 - rise
   end
-  if search eq 2
-    set figure = hold_ns
-    let low = -3
+  if input eq 0
+    set name = a
+  end
+  if input eq 1
+    set name = cen
+  end
+  if input eq 2
+    set name = wen
+  end
+  if input eq 3
+    set name = d
+  end
+  if input eq 4
+    set name = clk
+  end
+  if kind eq 0
+    set edge = setup_rise
+  end
+  if kind eq 1
+    set edge = setup_fall
+  end
+  if kind eq 2
+    set edge = hold_rise
+  end
+  if kind eq 3
+    set edge = hold_fall
+  end
+  set figure = {$name}_{$edge}_ns
+  let low = -0.5
+  let high = 3.5
+  let halvings = 8
+  if setup eq 0
+    let low = -3.5
     let high = 1.5
-    let halvings = 8
   end
-  if search eq 3
-    set figure = high_min_ns
+  if search eq 17
+    set figure = clk_high_min_ns
     let low = 0.12
     let high = 2.6
     let halvings = 7
   end
-  if search eq 4
-    set figure = low_min_ns
+  if search eq 18
+    set figure = clk_low_min_ns
     let low = 0.2
     let high = 4.2
-    let halvings = 8
-  end
-  if search eq 5
-    set figure = d_setup_ns
-    let low = -1
-    let high = 3
-    let halvings = 8
   end
   let bracket_low = low
   let bracket_high = high
@@ -144,100 +178,175 @@ while search le last_search
     end
 
     * STIMULUS
-    * Two CLK edges, r1 and r2, read row 0 then row 15 unless the search says otherwise.
+    * Two CLK edges, r1 and r2, 10 ns apart and each 5 ns high unless a CLK search moves them.
+    * Each input holds its first level until its first time, then its second until its second
+    * time, then its third. The first edge always reads. The timed edge comes trying before
+    * r2 for setup and trying after it for hold.
     let r1 = 2
     let f1 = 7
     let r2 = 12
     let f2 = 17
-    let a0 = 0
+    let timed = r2 - trying
+    if setup eq 0
+      let timed = r2 + trying
+    end
+    let a0 = 1
     let ta1 = 4
-    let a1 = 1
+    let a1 = 0
     let ta2 = 40
-    let a2 = 1
+    let c0 = 0
+    let tc1 = 40
+    let c1 = 0
+    let tc2 = 41
+    let c2 = 0
     let w0 = 1
-    let tw = 40
+    let tw1 = 40
     let w1 = 1
+    let tw2 = 41
+    let w2 = 1
     let d0 = 0
     let td1 = 40
     let d1 = 0
     let td2 = 41
     let d2 = 0
-    let expect_first = 0
-    let expect_second = 1
+    let expect_first = 1
+    let expect_second = 0
+    let flip0 = 0
     let flip15 = 0
-    if search eq 1
-      let ta1 = r2 - trying
+    if input eq 0
+      * A reads row 0 or row 15 at r1 and the other at r2.
+      let a0 = 1 - rise
+      let ta1 = timed
+      let a1 = rise
+      if setup eq 0
+        let a0 = rise
+        let ta1 = 4
+        let a1 = 1 - rise
+        let ta2 = timed
+      end
+      let expect_first = a0
+      let expect_second = at_edge
     end
-    if search eq 2
-      let ta2 = r2 + trying
-      let a2 = 0
+    if input eq 1
+      * Row 15 at r1 with CEN low, row 0 at r2 if CEN is low there, else Q keeps its 1.
+      let tc1 = timed
+      let c1 = 1
+      if rise eq 0
+        let tc1 = 4
+        let tc2 = timed
+        let c2 = 0
+      end
+      let expect_second = at_edge
     end
-    if search eq 3
+    if input eq 2
+      * A write of 0 into row 15 at r2 if WEN is low there, else a read of row 0 with D high.
+      let tw1 = timed
+      let w1 = 0
+      let w2 = 0
+      if rise > 0
+        let tw1 = 4
+        let tw2 = timed
+        let w2 = 1
+      end
+      if at_edge eq 0
+        let a0 = 0
+        let a1 = 1
+        let expect_first = 0
+        let expect_second = -1
+        let flip15 = 1
+      else
+        let d0 = 1
+        let d1 = 1
+        let d2 = 1
+      end
+    end
+    if input eq 3
+      * WEN low from 4 ns, and a write at r2 of 1 into row 0 or of 0 into row 15.
+      let tw1 = 4
+      let w1 = 0
+      let w2 = 0
+      let d0 = 1 - rise
+      let td1 = timed
+      let d1 = rise
+      let d2 = rise
+      let expect_second = -1
+      if at_edge eq 0
+        let a0 = 0
+        let a1 = 1
+        let expect_first = 0
+        let flip15 = 1
+      else
+        let flip0 = 1
+      end
+    end
+    if search eq 17
       let f1 = r1 + trying
       let f2 = r2 + trying
     end
-    if search eq 4
+    if search eq 18
       let f1 = 10
       let r2 = f1 + trying
       let f2 = r2 + 5
     end
-    if search ge 3
-      let a0 = 1
-      let a1 = 0
-      let expect_first = 1
-      let expect_second = 0
-    end
-    if search ge 5
-      let a0 = 0
-      let a1 = 1
-      let tw = 4
-      let w1 = 0
-      let d0 = 1
-      let expect_first = 0
-      let expect_second = -1
-      let flip15 = 1
-    end
-    if search eq 5
-      let td1 = r2 - trying
+    let a2 = a1
+    if input eq 0
+      if setup eq 0
+        let a2 = rise
+      end
     end
     let ta1 = ta1 + input_delay
     let ta2 = ta2 + input_delay
+    let tc1 = tc1 + input_delay
+    let tc2 = tc2 + input_delay
+    let tw1 = tw1 + input_delay
+    let tw2 = tw2 + input_delay
     let td1 = td1 + input_delay
     let td2 = td2 + input_delay
     let t_first = r2 * 1e-9
     let t_second = (r2 + 10) * 1e-9
 
     * SOURCES
-    let c1 = (r1 - 0.05) * 1e-9
-    let c2 = (r1 + 0.05) * 1e-9
-    let c3 = (f1 - 0.05) * 1e-9
-    let c4 = (f1 + 0.05) * 1e-9
-    let c5 = (r2 - 0.05) * 1e-9
-    let c6 = (r2 + 0.05) * 1e-9
-    let c7 = (f2 - 0.05) * 1e-9
-    let c8 = (f2 + 0.05) * 1e-9
-    alter @vclk_s[pwl] = [ 0 0 $&c1 0 $&c2 $&vddh $&c3 $&vddh $&c4 0 $&c5 0 $&c6 $&vddh $&c7 $&vddh $&c8 0 ]
+    let c1n = (r1 - 0.05) * 1e-9
+    let c2n = (r1 + 0.05) * 1e-9
+    let c3n = (f1 - 0.05) * 1e-9
+    let c4n = (f1 + 0.05) * 1e-9
+    let c5n = (r2 - 0.05) * 1e-9
+    let c6n = (r2 + 0.05) * 1e-9
+    let c7n = (f2 - 0.05) * 1e-9
+    let c8n = (f2 + 0.05) * 1e-9
+    alter @vclk_s[pwl] = [ 0 0 $&c1n 0 $&c2n $&vddh $&c3n $&vddh $&c4n 0 $&c5n 0 $&c6n $&vddh $&c7n $&vddh $&c8n 0 ]
     let v0 = a0 * vddh
     let v1 = a1 * vddh
     let v2 = a2 * vddh
-    let c1 = (ta1 - 0.05) * 1e-9
-    let c2 = (ta1 + 0.05) * 1e-9
-    let c3 = (ta2 - 0.05) * 1e-9
-    let c4 = (ta2 + 0.05) * 1e-9
-    alter @va_s[pwl] = [ 0 $&v0 $&c1 $&v0 $&c2 $&v1 $&c3 $&v1 $&c4 $&v2 ]
+    let c1n = (ta1 - 0.05) * 1e-9
+    let c2n = (ta1 + 0.05) * 1e-9
+    let c3n = (ta2 - 0.05) * 1e-9
+    let c4n = (ta2 + 0.05) * 1e-9
+    alter @va_s[pwl] = [ 0 $&v0 $&c1n $&v0 $&c2n $&v1 $&c3n $&v1 $&c4n $&v2 ]
+    let v0 = c0 * vddh
+    let v1 = c1 * vddh
+    let v2 = c2 * vddh
+    let c1n = (tc1 - 0.05) * 1e-9
+    let c2n = (tc1 + 0.05) * 1e-9
+    let c3n = (tc2 - 0.05) * 1e-9
+    let c4n = (tc2 + 0.05) * 1e-9
+    alter @vcen_s[pwl] = [ 0 $&v0 $&c1n $&v0 $&c2n $&v1 $&c3n $&v1 $&c4n $&v2 ]
+    let v0 = w0 * vddh
+    let v1 = w1 * vddh
+    let v2 = w2 * vddh
+    let c1n = (tw1 - 0.05) * 1e-9
+    let c2n = (tw1 + 0.05) * 1e-9
+    let c3n = (tw2 - 0.05) * 1e-9
+    let c4n = (tw2 + 0.05) * 1e-9
+    alter @vwen_s[pwl] = [ 0 $&v0 $&c1n $&v0 $&c2n $&v1 $&c3n $&v1 $&c4n $&v2 ]
     let v0 = d0 * vddh
     let v1 = d1 * vddh
     let v2 = d2 * vddh
-    let c1 = (td1 - 0.05) * 1e-9
-    let c2 = (td1 + 0.05) * 1e-9
-    let c3 = (td2 - 0.05) * 1e-9
-    let c4 = (td2 + 0.05) * 1e-9
-    alter @vd_s[pwl] = [ 0 $&v0 $&c1 $&v0 $&c2 $&v1 $&c3 $&v1 $&c4 $&v2 ]
-    let v0 = w0 * vddh
-    let v1 = w1 * vddh
-    let c1 = (tw - 0.05) * 1e-9
-    let c2 = (tw + 0.05) * 1e-9
-    alter @vwen_s[pwl] = [ 0 $&v0 $&c1 $&v0 $&c2 $&v1 ]
+    let c1n = (td1 - 0.05) * 1e-9
+    let c2n = (td1 + 0.05) * 1e-9
+    let c3n = (td2 - 0.05) * 1e-9
+    let c4n = (td2 + 0.05) * 1e-9
+    alter @vd_s[pwl] = [ 0 $&v0 $&c1n $&v0 $&c2n $&v1 $&c3n $&v1 $&c4n $&v2 ]
 
     * TRANSIENT
     run
@@ -245,6 +354,7 @@ while search le last_search
     let t_first = {$store}.t_first
     let t_second = {$store}.t_second
     let vdd = {$store}.vdd
+    let flip0 = {$store}.flip0
     let flip15 = {$store}.flip15
     let points = length(time)
     let index = vector(points)
@@ -255,13 +365,17 @@ while search le last_search
     let q_second = q[after_second - 1] + (q[after_second] - q[after_second - 1]) * (t_second - time[after_second - 1]) / (time[after_second] - time[after_second - 1])
 
     * CELLS AT THE END
-    * A cell keeps its data while q - qb has the preset sign and at least half of VDDL.
+    * A cell keeps its data while q - qb has the preset sign, or the written one, and at least
+    * half of VDDL.
     let wrong_cells = 0
     let row = 0
     while row < 16
       set r = "$&row"
       let cell = v(xcol.xc{$r}_q) - v(xcol.xc{$r}_qb)
       let expected = 2 * (row - 2 * floor(row / 2)) - 1
+      if row eq 0
+        let expected = expected * (1 - 2 * flip0)
+      end
       if row eq 15
         let expected = expected * (1 - 2 * flip15)
       end
@@ -315,4 +429,3 @@ while search le last_search
   let search = search + 1
 end
 .endc
-.end
