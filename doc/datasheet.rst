@@ -136,55 +136,98 @@ All times are at VDDL 0.72 V, the worst supply for the access, and at each corne
 temperature. Inputs are referred to the 50% points of 0.1 ns edges at the inputs of the
 driving buffers, and Q is loaded by a kit buffer and 10 fF.
 
-.. list-table:: Input timing, trim code 4 (ns)
+.. list-table:: Input timing, trim code 4, make timing on commit a41d502 (ns)
    :header-rows: 1
 
-   * - Corner
-     - Address setup
-     - Address hold
-     - Data setup
-     - CLK high, min
-     - CLK low, min
-   * - tt
-     - 0.875
-     - -1.031
-     - 0.875
-     - 0.333
-     - 1.419
-   * - ss_cold
-     - 1.859
-     - -1.910
-     - 1.984
-     - 0.643
-     - 2.903
-   * - ff_hot
-     - 0.484
-     - -0.680
-     - 0.469
-     - 0.198
-     - 0.825
-   * - sf_cold
-     - 1.016
-     - -1.084
-     - 1.094
-     - 0.411
-     - 1.809
-   * - fs_hot
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Worst direction
+   * - A setup
+     - 1.125
+     - 2.063
      - 0.719
-     - -1.119
-     - 0.703
-     - 0.314
+     - 1.125
+     - 1.110
+     - falling
+   * - A hold
+     - -0.824
+     - -1.527
+     - -0.511
+     - -0.746
+     - -0.765
+     - rising
+   * - CEN setup
+     - 1.313
+     - 2.422
+     - 0.829
+     - 1.454
+     - 1.172
+     - rising; falling at ff_hot
+   * - CEN hold
+     - -1.234
+     - -2.171
+     - -0.765
+     - -1.292
+     - -1.136
+     - falling; rising at ff_hot
+   * - WEN setup
+     - 1.375
+     - 2.532
+     - 0.891
+     - 1.407
+     - 1.297
+     - falling
+   * - WEN hold
+     - -1.078
+     - -1.898
+     - -0.707
+     - -1.175
+     - -1.000
+     - rising
+   * - D setup
+     - 0.688
+     - 1.375
+     - 0.438
+     - 0.750
+     - 0.625
+     - falling
+   * - D hold
+     - -0.101
+     - -0.199
+     - -0.101
+     - -0.218
+     - -0.023
+     - rising
+   * - CLK high, min
+     - 0.353
+     - 0.663
+     - 0.198
+     - 0.411
+     - 0.334
+     -
+   * - CLK low, min
+     - 1.404
+     - 2.857
+     - 0.825
+     - 1.794
      - 1.122
+     -
 
-A negative hold means that the address may change that long before the edge. Setup is
-taken with the address moving to the worst cell's row and hold with it moving away, so the
-two must not be added into a window. The low phase is taken after a high phase that
-outlasts the access, and it covers the input latches reopening and the next decode. CEN
-and WEN timing, data hold and single address bits were not characterised. The table comes
-from ``make timing`` on commit 9784210, before the input latches' NMOS were lengthened in
-commit 1daaee7. A rerun on commit 1e4c5e0 finished at ff_hot, sf_cold and fs_hot only, where
-address hold moved by 0.035 ns at most and address setup by 0.08 ns at most (design notes,
-input timing after the replica wordline fix).
+Each figure is the worse of the input's two directions, rising and falling, and the last
+column names that direction. Setup is the time before the CLK edge at which the input must
+reach the level that the access needs, and hold the time after the edge at which it may leave
+it. A negative hold means that the input may change that long before the edge. A's timing
+moves all four bits together between rows 0 and 15 of the extracted column, reading each,
+CEN's switches between a read and a deselected cycle, WEN's between a read and a write, and
+D's writes 0 into a cell holding 1 or 1 into a cell holding 0. The low phase is taken after a
+high phase that outlasts the access, and it covers the input latches reopening and the next
+decode. Single address bits, other codes and supplies, and mismatch were not characterised.
+``make timing`` ran on commit a41d502 on 2026-12-26, and the design notes (input timing in
+both directions) give every direction at every corner.
 
 .. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit cde7ce2 (ns)
    :header-rows: 1
@@ -319,7 +362,8 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
      - standby bench (array and periphery), array_standby bench (array alone)
      - extracted column and array
    * - input timing
-     - ``make timing`` on commit 9784210, 2026-12-25 (design notes, input timing)
+     - ``make timing`` on commit a41d502, 2026-12-26 (design notes, input timing in both
+       directions)
      - extracted critical column
    * - area
      - sign-off of ``signoff/sram_array.toml``

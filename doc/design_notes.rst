@@ -1057,6 +1057,22 @@ Bleeder current and the power row
    the ungated 2.6 um device. The model bench at tt and 0.8 V reads 143.85 mV, and 118.93 mV
    with the replica strength fault planted, which the row at 120 mV catches.
 
+Power at the macro's own pins
+   The specification's power row is the power that the macro draws from its own VDDL and VDD
+   pins. Until commit a41d502 the macro bench's input buffers (CLK, CEN, WEN, A, D and TRIM)
+   and the kit buffers that load Q ran from the same VDD source as the macro, so their
+   internal power counted as the macro's: 290.8 uW at tt in the macro bench of the CI of
+   commit cde7ce2 (the circuits of 72fc38c). They now run from a bench supply of their own at
+   VDD. The Q nets are still charged through the macro's VDD pin, since the Q drivers are the
+   macro's, and the bench prints the power of each pin and the drivers' power, which has no
+   limit.
+
+   ``signoff sim signoff/sram16x16.toml macro --corner tt`` on the tree of commit a41d502
+   (2026-12-26) read 248.66 uW from VDDL and 18.22 uW from VDD, 266.88 uW at the pins, with
+   23.72 uW in the bench's drivers, no bit errors and clock to Q 1.800 ns. The pins and the
+   drivers add up to 290.60 uW, 0.2 uW under the earlier figure. The row's 300 uW is
+   unchanged: this moves the measure to where the specification puts it and eases nothing.
+
 Calibration that refuses a code
    With the gated bleeder the trim bench at ss_cold (commit 9784210, before this change)
    picked code 2, where the model's smallest split lay at VDDL 0.72 V and 85 C. The worst
@@ -1433,6 +1449,12 @@ CPU time of the whole CI (design review DR12)
    passed, SIGNOFF PASS on sram_array and SIGNOFF OPEN on sram16x16 (spec 27 of 28 and
    faults 2 of 3, each open item pending). The same work thus took 202.1 and 193.0 CPU
    minutes, on either side of the bound.
+
+   A CI run of commit 72fc38c, whose benches and circuits are those of cde7ce2, on a clean
+   clone with an empty HOME, is recorded in the issue "Close the specification": exit 0, 389
+   tests, SIGNOFF PASS on sram_array and SIGNOFF OPEN on sram16x16, 28.2 minutes of wall time
+   and 174.4 CPU minutes on 8 cores (``nproc`` 8). Its run folders are not kept here, so its
+   time by bench is not known. The same work has thus taken 174.4 to 202.1 CPU minutes.
 
 Integration settings against a tight reference (design review DR19)
    We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
@@ -2521,6 +2543,149 @@ Input timing after the replica wordline fix
    Hold moved by 0.035 ns at most and setup by 0.08 ns at most in the later direction, and
    sf_cold gained 0.17 ns of address setup. The datasheet keeps the table of 9784210 and
    says so. The run took 2,841 s of wall time and 2,122 s of user time.
+
+Input timing in both directions, run of commit a41d502
+   ``make timing`` (``signoff sim -j 8 --out build/timing/run --corner
+   tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.72`` on ``timing/sram16x16_timing.toml`` with
+   its five decks) on commit a41d502, with a clean tree and nothing else of ours running,
+   ran from 01:17:37 to 01:38:11 UTC on 2026-12-26 and took 1,234 s of wall time and
+   8,907 s of user time (148.4 CPU minutes) on the machine's 8 cores (``nproc`` 8). Every one
+   of the 90 searches finished with a figure inside its bracket, so none is missing. The
+   table holds the figures as printed (ns), each the passing end of its last bracket.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+        - sf_cold
+        - fs_hot
+      * - a_setup_rise_ns
+        - 0.8594
+        - 1.7031
+        - 0.5469
+        - 0.8438
+        - 0.7969
+      * - a_setup_fall_ns
+        - 1.1250
+        - 2.0625
+        - 0.7188
+        - 1.1250
+        - 1.1094
+      * - a_hold_rise_ns
+        - -0.8242
+        - -1.5273
+        - -0.5117
+        - -0.7461
+        - -0.7656
+      * - a_hold_fall_ns
+        - -1.0977
+        - -1.9570
+        - -0.6875
+        - -1.0391
+        - -1.0781
+      * - cen_setup_rise_ns
+        - 1.3125
+        - 2.4219
+        - 0.7969
+        - 1.4531
+        - 1.1719
+      * - cen_setup_fall_ns
+        - 1.2500
+        - 2.1875
+        - 0.8281
+        - 1.2969
+        - 1.1562
+      * - cen_hold_rise_ns
+        - -1.2930
+        - -2.4062
+        - -0.7656
+        - -1.4492
+        - -1.1562
+      * - cen_hold_fall_ns
+        - -1.2344
+        - -2.1719
+        - -0.8047
+        - -1.2930
+        - -1.1367
+      * - wen_setup_rise_ns
+        - 1.1094
+        - 1.9219
+        - 0.7344
+        - 1.2031
+        - 1.0156
+      * - wen_setup_fall_ns
+        - 1.3750
+        - 2.5312
+        - 0.8906
+        - 1.4062
+        - 1.2969
+      * - wen_hold_rise_ns
+        - -1.0781
+        - -1.8984
+        - -0.7070
+        - -1.1758
+        - -1.0000
+      * - wen_hold_fall_ns
+        - -1.1758
+        - -2.0156
+        - -0.7656
+        - -1.2148
+        - -1.0977
+      * - d_setup_rise_ns
+        - 0.1250
+        - 0.2188
+        - 0.1094
+        - 0.2344
+        - 0.0469
+      * - d_setup_fall_ns
+        - 0.6875
+        - 1.3750
+        - 0.4375
+        - 0.7500
+        - 0.6250
+      * - d_hold_rise_ns
+        - -0.1016
+        - -0.1992
+        - -0.1016
+        - -0.2188
+        - -0.0234
+      * - d_hold_fall_ns
+        - -0.6094
+        - -1.1953
+        - -0.4141
+        - -0.6484
+        - -0.5703
+      * - clk_high_min_ns
+        - 0.3525
+        - 0.6625
+        - 0.1975
+        - 0.4106
+        - 0.3331
+      * - clk_low_min_ns
+        - 1.4031
+        - 2.8563
+        - 0.8250
+        - 1.7937
+        - 1.1219
+
+   The address needs more setup falling to row 0 than rising to row 15 (2.063 against
+   1.703 ns at ss_cold), which is the direction that the earlier runs did not take, and it
+   holds longer rising than falling (-1.527 against -1.957 ns). Each input's setup in one
+   direction and its hold in the same direction add up to 0.004 to 0.516 ns, the width of
+   the window in which an edge of that direction is neither surely taken nor surely ignored;
+   none is negative, and the narrowest lie within the two searches' resolution. The widest is
+   WEN falling at ss_cold: it must fall 2.531 ns ahead for a write, and a fall 2.016 ns ahead
+   still gives a clean read. CEN's two directions lie within 0.24 ns of each other, and the worse one
+   changes at ff_hot. D is much faster rising (write 1 into row 0) than falling (write 0 into
+   row 15), by 0.33 to 1.16 ns of setup, and its hold rising is only 0.023 ns under zero at
+   fs_hot. The address setup rising at ss_cold is 0.156 ns shorter than on commit 9784210
+   (1.703 against 1.859 ns), after the input latches' longer NMOS.
+
+   The datasheet takes, for each input and corner, the worse of the two directions, rounded
+   up to the next ps.
 
 Measurements
 ------------

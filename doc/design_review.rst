@@ -273,7 +273,8 @@ row says otherwise, not yet built or covered.
      - ``make timing`` searches setup and hold of the address in both directions, of CEN,
        of WEN and of D, and the CLK phases, at the five corners. The datasheet gives the
        worst direction of each input.
-     - the recorded run of ``make timing`` (design notes, input timing)
+     - the run of ``make timing`` on commit a41d502 (design notes, input timing in both
+       directions)
    * - DR36
      - The replica bitline carries the array's 22.45 fF only, while the drawn periphery will
        add about 4 to 7 fF of Metal2 bitline that slows the real bitline alone. sf keeps

@@ -88,8 +88,8 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 ## Notes on the results
 
-The timer was reworked in this issue so that the replica bitline's discharge, not a buffer
-chain, sets the sense enable, with one replica stack a code step. A fixed-seed mismatch run
+The timer's sense enable is set by the replica bitline's discharge, not by a buffer chain,
+with one replica stack a code step (design notes, timer rework for tracking). A fixed-seed mismatch run
 then showed the replica wordline up to 0.34 ns ahead of the real one at ss_cold, so the
 wordline drivers, the decoder's NAND2 and the input latches' outputs now use longer NMOS,
 which the kit's lv devices make stronger and steadier at ss_cold. On commit 1e4c5e0
@@ -98,9 +98,11 @@ wordline 0.066 ns at worst), and `make crossings` ended in SIGNOFF PASS.
 
 The longer NMOS also took clock to Q at ss_cold from 4.769 to 4.404 ns at the picked code,
 and they raised the split at the default code, so that doubling the replica's strength
-leaves the model's split at tt at 131.9 mV, over the 120 mV row that was to catch it. The
-fault is listed in `signoff/pending`, and four of the five processes now pick the fastest
-code.
+left the model's split at tt at 131.9 mV, over the 120 mV row that was to catch it. That row,
+the model's split at the default code, is now judged at every corner, since the default code
+must read untrimmed everywhere, and the fault takes it to 103.0 mV at sf_cold, where it is
+caught (design notes, the replica fault judged at every corner). Four of the five processes
+now pick the fastest code.
 
 The CI of cde7ce2 took 32.9 minutes of wall time and 202.1 CPU minutes (12,124 s of user
 time) on 8 cores (`nproc`) with nothing else running, and the CI of 1e4c5e0 31.2 minutes and
@@ -120,7 +122,7 @@ These make targets run longer sweeps whose results are recorded in the design no
 | `make macro-0v65` | the whole macro at VDDL 0.65 V |
 | `make crossings` | the corner crossings, judged by `signoff run` |
 | `make mismatch-order` | the timing-order and power-up rows with 20 mismatch samples at ss_cold and ff_hot (about 70 minutes on three cores) |
-| `make timing` | setup, hold and the CLK phases at every corner at VDDL 0.72 V (about 26 minutes on two cores) |
+| `make timing` | setup and hold of A, CEN, WEN and D in both directions and the CLK phases at every corner at VDDL 0.72 V (148 CPU minutes, 21 minutes on eight cores) |
 | `make layout-rules` | the project's own measure of the kit's LU.b and wide-metal rules on the drawn array |
 | `make schematic-plots` | the PNG drawings of the cell, sense amplifier, level converter and column periphery |
 
