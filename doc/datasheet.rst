@@ -229,7 +229,7 @@ decode. Single address bits, other codes and supplies, and mismatch were not cha
 ``make timing`` ran on commit a41d502 on 2026-12-26, and the design notes (input timing in
 both directions) give every direction at every corner.
 
-.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit cde7ce2 (ns)
+.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit 6a33f9e (ns)
    :header-rows: 1
 
    * - Corner
@@ -281,7 +281,7 @@ the maps come from the real-number model, whose parameters are simulated at each
 and the extracted worst cell is run at the picked code where the model's split is smallest.
 A code that misses 120 mV there is refused and the next one picked.
 
-The trim bench of the CI of commit cde7ce2 picked code 0 for the tt, ss, ff and fs
+The trim bench of the CI of commit 6a33f9e picked code 0 for the tt, ss, ff and fs
 processes and code 4, the default, for sf, and the calibration runs refused no code. The sf
 process keeps the slower code because its model split at 0.72 V and 85 C is the smallest of
 all (120.49 mV on the extracted worst cell at code 4). The other four processes would take
@@ -313,13 +313,17 @@ enable and Q15, which turns over about 4.3 ns after the CLK edge.
 Power, standby and margins
 --------------------------
 
-Power at tt, 100 MHz, alternating read and write, from both supplies, is 291 uW against
-300 uW (290.8 uW in the macro bench of the CI of commit cde7ce2). The standby current of the
+Power at tt, 100 MHz, alternating read and write, drawn at the macro's own VDDL and VDD
+pins, is 267 uW against 300 uW (266.88 uW in the macro bench of the CI of commit 6a33f9e:
+248.66 uW from VDDL and 18.22 uW from VDD, which feeds the level converters and the Q
+drivers that charge the Q loads of 10 fF and a kit buffer's input each). The bench's input
+and Q-load buffers run from a supply of their own and are not counted; with them counted,
+the same circuits read 290.8 uW in the CI of commit cde7ce2. The standby current of the
 array and the 16 column peripheries at ff_hot is under the 1 uA limit, and the hold noise
 margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples (270.0 mV, ff_hot)
 less 6 times the largest sigma (8.39 mV, fs_hot). The sense amplifier's offset sigma is
 5.14 to 5.45 mV over the corners (200 samples each), under the 10 mV limit. These figures
-come from the sign-off table of the CI of commit cde7ce2 (standby 0.920 uA at ff_hot).
+come from the sign-off table of the CI of commit 6a33f9e (standby 0.920 uA at ff_hot).
 
 Layout
 ------
@@ -347,29 +351,31 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
      - Source
      - Netlist
    * - bit errors at every corner, clock to Q and power at tt
-     - macro bench, sign-off run of commit cde7ce2
+     - macro bench, sign-off run of commit 6a33f9e
      - 16 extracted columns, schematic periphery
    * - read back, clock to Q and split at 0.72 V, picked and default code
-     - trim bench (column bench), sign-off run of commit cde7ce2
+     - trim bench (column bench), sign-off run of commit 6a33f9e
      - extracted critical column, the other 15 as loads
    * - picked code, trim table, model figures
      - trim and model benches: real-number model, parameters simulated at each point
      - model, calibrated on the extracted column
    * - hold margin, offset sigma (200 samples)
-     - hold and sa_offset benches, sign-off run of commit cde7ce2
+     - hold and sa_offset benches, sign-off run of commit 6a33f9e
      - schematic, kit mismatch
    * - standby current
-     - standby bench (array and periphery), array_standby bench (array alone)
+     - standby bench (array and periphery), sign-off run of commit 6a33f9e;
+       array_standby bench (array alone), sign-off run of ``signoff/sram_array.toml`` in the
+       same CI
      - extracted column and array
    * - input timing
      - ``make timing`` on commit a41d502, 2026-12-26 (design notes, input timing in both
        directions)
      - extracted critical column
    * - area
-     - sign-off of ``signoff/sram_array.toml``
+     - sign-off of ``signoff/sram_array.toml`` in the CI of commit 6a33f9e
      - drawn array
    * - trim table, timer and read plots
      - ``make datasheet-plots`` (``scripts/plot_datasheet.py``) on the sign-off run of commit
-       cde7ce2
+       6a33f9e
      - model (table, split plot), schematic timer (delay plot), extracted column (read plot)
 

@@ -131,7 +131,7 @@ Timing rebuild, first attempt (not adopted)
    (9f19826) and 1.70 ns at ff_hot (77d0228). The control bench at ss_cold missed the
    power-up row (758 mV, against 0.049 mV for the earlier control) and lost one read of
    eight at code 7. Since it breaks a row that the earlier control meets, and the split
-   at ss_cold falls below 120 mV, we keep the earlier control. The causes found on the way
+   at ss_cold falls below 120 mV, the earlier control stays. The causes found on the way
    were these:
 
    - The bitlines stayed low after every write at ss_cold, with PRE_N back 9.7 ns after
@@ -278,8 +278,8 @@ Timing rebuild, second attempt (not adopted)
    tt on the tree of aac778b (trtol=10, the same day, beside the CI of commit 0faf113) read
    back with 0 errors and clock to Q 1.771 ns, and took 352.12 uW, over the 300 uW power
    row, which the earlier control meets at 214.1 uW. Four output gates and one set gate on
-   each enable latch, in place of eight and three, took only 19 uA of it. We keep the
-   earlier control. The next attempt has to reach these timing figures with a fraction of
+   each enable latch, in place of eight and three, took only 19 uA of it. The earlier
+   control stays. The next attempt has to reach these timing figures with a fraction of
    the switched capacitance: smaller enable latches with a buffer on each line, a scaled
    copy of the SAE buffer and its load, and fewer and smaller gates on the slowly moving
    lines, each weighed on the column bench's VDDL current as well as its timing.
@@ -562,11 +562,11 @@ Timing order with mismatch, run by ``make mismatch-order`` and never by CI
 
    The first run of this configuration (commit 48a21d5) ran only ss_cold, because a sampled
    row runs at the typical corner alone unless it names its corners. Each row now names
-   both. We did not run the other three corners, the crossings or more than 20 samples, so
-   no yield is claimed, and the short pattern holds only two reads, of rows 0 and 1.
+   both. The other three corners, the crossings and more than 20 samples were not
+   run, so no yield is claimed, and the short pattern holds only two reads, of rows 0 and 1.
 
 Replica wordline under mismatch, fix attempts
-   We re-ran the short column bench with mismatch on commit 533f549, after the timer
+   The short column bench with mismatch was run again on commit 533f549, after the timer
    rework (``signoff sim -j 3 --samples 20 --corner ss_cold --out build/replica/base
    mismatch/sram16x16_order.toml column_short``, 2026-12-25, 12.6 minutes of wall time and
    2,133 CPU seconds, with other work sharing the 8 cores). replica_wordline missed in 8 of
@@ -725,7 +725,7 @@ Attempt 2, longer NMOS in the decode as well (adopted)
    The longer gates add about 2.5 um2 to each of RDEN and WREN and 0.3 um2 to each row
    select, some 40 fF switched in an access. At tt and 0.8 V and 100 MHz that is about
    3 uW on the 288.6 uW of the CI of d09bb8d, an estimate, since the macro bench was not
-   run. We did not run the macro, the crossings, the corners tt, sf_cold and fs_hot, the
+   run. Not run: the macro, the crossings, the corners tt, sf_cold and fs_hot, the
    control bench with mismatch, the input timing runs (the latch's data NMOS is now
    stronger, which may move hold) or more than 20 samples.
 
@@ -757,12 +757,12 @@ Trim range and the replica fault after the replica wordline fix
      catch it, until the row was judged at every corner (note below).
 
    A timer that tracks the sf process better would let the range move toward the faster
-   processes. We have not tried one.
+   processes. None has been tried.
 
 The replica fault judged at every corner (design review DR34)
    The default code must read untrimmed at every corner, so ``model_split_default`` is now
-   judged at all five corners rather than at tt alone. No circuit changed. We ran the model
-   bench at the five corners (``signoff sim signoff/sram16x16.toml model --corner
+   judged at all five corners rather than at tt alone. No circuit changed. The model bench
+   was run at the five corners (``signoff sim signoff/sram16x16.toml model --corner
    tt,ss_cold,ff_hot,sf_cold,fs_hot``, 2026-12-26) on the tree of commit 72fc38c, and again
    on a copy with ``tests/faults/replica_strength.patch`` applied and rebuilt.
 
@@ -803,7 +803,9 @@ The replica fault judged at every corner (design review DR34)
    The fault moves the split most at sf_cold, where the replica stacks' slow NMOS set most
    of the timer's delay, and there it falls 17 mV under the row. The nominal model keeps
    11.6 mV over the row at that corner. The fault is caught again, so no second slip was
-   planted.
+   planted. The faults check of the CI of commit 6a33f9e gave the same: the fault caught by
+   ``model_split_default`` with 103.04 mV at sf_cold, the five corners' figures spanning 103.04
+   to 150.31 mV.
 
 Timing order with mismatch on the adopted circuit
    ``make mismatch-order MISMATCH_JOBS=4`` on a clean clone of commit 1e4c5e0 ran at nice 19
@@ -876,7 +878,7 @@ Model against the transistors
    does.
 
 Timer rework for tracking (design review DR30)
-   We reworked the timer so that the replica's discharge sets most of the time from RWLR
+   The timer was reworked so that the replica's discharge sets most of the time from RWLR
    to SAE. Before, the worst cell's split at the default code spread from 111.1 mV
    (sf_cold) to 170.9 mV (fs_hot) at VDDL 0.72 V, and the replica fault moved the model's
    split at tt by only 2.1 mV. The figures below come from the model bench's two decks
@@ -1011,7 +1013,7 @@ Timer rework for tracking (design review DR30)
    The control bench (``signoff sim signoff/sram16x16.toml ctrl --corner C``, commit
    c756e1d) missed no read at codes 0 and 7 and left PRE_N at 0.409 mV (ss_cold) and
    0.182 mV (ff_hot) one period after power-up. Its smallest time from SAE to DONE fell
-   from 100 to 80 ps at ff_hot and stayed 540 ps at ss_cold. We did not run the control
+   from 100 to 80 ps at ff_hot and stayed 540 ps at ss_cold. Not run: the control
    bench at the other three corners, the trim bench at tt, ff_hot and fs_hot, the macro,
    the crossings or the mismatch run.
 
@@ -1171,7 +1173,7 @@ March engine through the stock OpenROAD flow
       * - cores
         - ``NUM_CORES`` from the environment, 2 by default
 
-   We ran ``signoff sim signoff/sram16x16.toml flow --corner tt --out
+   ``signoff sim signoff/sram16x16.toml flow --corner tt --out
    build/trim-procedure/flow`` on commit 5526739 with the engine's RTL of commit 7880ab8
    (``rtl/sram_march.sv``, which reaches this project from the logic branch) on 2026-12-25,
    with ``NUM_CORES=2``. It took 59.9 s of wall time and 74.3 s of CPU time (60.9 s user,
@@ -1202,8 +1204,8 @@ March engine through the stock OpenROAD flow
    220 multi-input cells, 21 clock buffers and 87 buffers from timing repair on a die of
    153.22 x 153.22 um (47% of the core used). The flow's antenna check found no violation,
    and ``report_check_types`` found no slew, capacitance or fanout violation on the final
-   database. We did not stream or check the GDS, run the flow's LVS or judge the block
-   with signoff's own timing checks, because the logic has no configuration of kind block.
+   database. The GDS was not streamed or checked, the flow's LVS not run and the block
+   not judged by signoff's own timing checks, because the logic has no configuration of kind block.
 
 Clock root over the fanout limit
    With ``CTS_BUF_DISTANCE = 100`` the tree's root buffer drove all 16 leaf buffers, twice
@@ -1456,9 +1458,24 @@ CPU time of the whole CI (design review DR12)
    and 174.4 CPU minutes on 8 cores (``nproc`` 8). Its run folders are not kept here, so its
    time by bench is not known. The same work has thus taken 174.4 to 202.1 CPU minutes.
 
+   ``.ci/run`` on a clean clone of commit 6a33f9e (the macro bench's drivers on a supply of
+   their own, the model's default-code split judged at every corner, and the input timing
+   decks, which CI does not run), with an empty HOME, on 2026-12-26, took 28 min 49 s of
+   wall time and 173.1 min of user time (10,388 s, and 100 s of system time) on the
+   machine's 8 cores (``nproc`` 8), with nothing else running. It ended with exit 0, 405
+   tests passed, SIGNOFF PASS on sram_array and SIGNOFF OPEN on sram16x16 (spec 27 of 28,
+   the open item pending; faults 3 of 3, the replica strength fault caught at sf_cold with
+   103.04 mV). From the times of its run folders (each run folder's first to last file, one
+   core a run), the five macro runs took 757 to 905 s each (69.7 min), the trim bench 466 to
+   859 s a corner and 331 s at 0.65 V (68.3 min), the offset bench 11.0 min, the control
+   bench 10.4 min, the hold bench 6.4 min, the model bench 32 to 36 s a corner (2.9 min), the
+   flow 0.9 min and the standby bench 0.3 min, 169.9 min in all; the faults check took 98 s
+   of wall time. The recorded runs of nearly the same work now span 173.1 to 202.1 CPU
+   minutes.
+
 Integration settings against a tight reference (design review DR19)
-   We ran the column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
-   schematic of commit 2ac2410) at tt under five settings, and at ss_cold under two more
+   The column bench (``signoff sim ... trim``, whole pattern, VDDL 0.72 V, code 4,
+   schematic of commit 2ac2410) ran at tt under five settings, and at ss_cold under two more
    beside the runs already in the tool notes. Each setting was a copy of the configuration
    in ``build/`` with only ``[spice] options`` changed, run on 2026-12-24 with up to eight
    runs sharing the machine's 8 cores, so the CPU times are rough. The bounds are the same
@@ -1508,14 +1525,14 @@ Integration settings against a tight reference (design review DR19)
    iterations over its first 100 ns suggested, so a tolerance change alone cannot bring the
    CI under 200 CPU minutes.
 
-   We now run every bench with trapezoidal integration at 1e-4. Before the change the whole
+   Every bench now runs with trapezoidal integration at 1e-4. Before the change the whole
    macro, with the drawn and extracted column, ran at that setting (``signoff sim`` on a copy
    of the configuration of commit 91dcd32, with up to eight other runs sharing the cores). At
    ss_cold it read back with 0 errors (6.981 ns, 181.9 uW) in 33.7 CPU minutes, and at ff_hot
    with 0 errors (1.269 ns, 275.8 uW) in 37.4 CPU minutes.
 
 Step control against the tight reference
-   Starting from trapezoidal integration at 1e-4, we looked for settings with fewer time
+   Starting from trapezoidal integration at 1e-4, the search was for settings with fewer time
    points or Newton iterations, judged by the column bench against the reference and bounds
    of the note above. Each run was ``signoff sim ... trim --corner tt`` (or ``ss_cold``) on a
    copy of the configuration of commit 2ac2410 in ``build/study/``, on 2026-12-24, with only
@@ -1602,7 +1619,7 @@ Step control against the tight reference
    the same limit as trtol, and at 1e-13 it moved clock to Q by 1.6%.
 
    Only trtol=10 cuts the time points and stays within bounds at both corners, with 11% fewer
-   points at tt and 13% fewer at ss_cold. We ran the whole macro with it at ss_cold on the
+   points at tt and 13% fewer at ss_cold. The whole macro was run with it at ss_cold on the
    design of commit c669c20 (``signoff sim`` on a copy of ``signoff/sram16x16.toml``, the run
    at VDDL 0.65 V stopped), side by side with the same run at the project's setting and the
    run at tt below, with up to six other ngspice runs sharing the cores.
@@ -1668,7 +1685,7 @@ CPU time of the hold bench
 Integration settings of the macro deck (design review DR29)
    The macro carries no row at 0.72 V that the column bench does not also carry, so its deck
    may loosen the project's settings where the macro reads back the same and its clock to Q
-   and power stay within 2%. We ran ``signoff sim ... macro --corner tt`` and ``ss_cold`` on
+   and power stay within 2%. ``signoff sim ... macro --corner tt`` and ``ss_cold`` ran on
    copies of ``signoff/sram16x16.toml`` of commit 2a8f5bf in ``build/study/``, each pointing
    at a copy of the macro deck that differs only in an ``.options`` line after the
    project's and, where named, the largest step of ``.tran``, on 2026-12-25, with 8 to 12
@@ -1779,7 +1796,7 @@ Integration settings of the macro deck (design review DR29)
    After the timer rework the macro deck was compared again with the project's setting
    (trapezoidal, reltol 1e-4, trtol=10, no ``uic``), because gear at 5e-4 had been adopted
    for the CI of commit d09bb8d without that comparison, and that CI took 233.0 CPU minutes.
-   We ran ``signoff sim`` on copies of ``signoff/sram16x16.toml`` of commit 533f549 (the
+   ``signoff sim`` ran on copies of ``signoff/sram16x16.toml`` of commit 533f549 (the
    circuits of d09bb8d) in ``build/study/``, each pointing at a copy of the macro deck that
    differs only in its ``.options`` line and, where named, the largest step, and prints
    ngspice's counts after the run, on 2026-12-25, with six to ten runs sharing the 8 cores.
@@ -1853,9 +1870,9 @@ CPU time of the offset bench
    within a few mV of the offset. There the decision is a small difference that the output
    inverters help set, and the latch differential at 4.5 ns crossed zero up to 2 mV away
    from the split at which the decision flips. This was seen in the first 12 samples of
-   ``signoff sim ... --samples 12`` at ss_cold, whose decks we ran by hand around the offset.
+   ``signoff sim ... --samples 12`` at ss_cold, whose decks were run by hand around the offset.
 
-   We ran the old and new searches on the same 200 samples (fixed seeds) at tt and ss_cold,
+   The old and new searches ran on the same 200 samples (fixed seeds) at tt and ss_cold,
    with ``/usr/bin/time -v signoff sim signoff/sram16x16.toml sa_offset --corner tt -j 2
    --out build/offset/new_tt`` on commit cec5164 (and ``--corner ss_cold``), and the same
    commands on a copy of the configuration in ``build/offset/old/`` that names the deck of
@@ -1934,7 +1951,7 @@ Bitlines of neighbouring columns side by side
    between BL15 and BLB14 of the next column, because the slices abutted with BL of one
    column beside BLB of the other on Metal2. In a read the neighbour's falling bitline pulls
    BL15 down through that coupling, by roughly a third of the neighbour's swing, which can
-   cancel much of a 120 mV split. We now run a VSS line on Metal2 along each side of the
+   cancel much of a 120 mV split. A VSS line on Metal2 now runs along each side of the
    cell, shared with the next column, which widens the cell from 2.74 to 3.25 um and the
    array from 2881 to 3418.5 um2. In the extracted array of the CI run of commit f10d663
    (``build/signoff/sram_array`` of the clean clone), BL15 carries 22.45 fF, 10.54 fF of it to VSS,

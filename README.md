@@ -37,35 +37,37 @@ pins.
 
 ## Results
 
-The figures come from the CI run of commit cde7ce2 (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-25). Every row it judged was met, and it ended in SIGNOFF FAIL only because the
-replica strength fault is no longer caught (see below). That fault now stands in
-`signoff/pending`, and the CI of commit 1e4c5e0, which changes only that list and the
-documents, passed: exit 0, 389 tests, SIGNOFF PASS on sram_array and SIGNOFF OPEN on
-sram16x16 with only pending items open, and the other two planted faults caught. The trim
-rows come from the column bench (extracted critical column 15 with the load of the other 15)
-at VDDL 0.72 V and the code that the trim procedure picks for each process.
+The figures come from the CI run of commit 6a33f9e (`.ci/run` on a clean clone with an empty
+HOME, 2026-12-26): exit 0, 405 tests passed, SIGNOFF PASS on sram_array and SIGNOFF OPEN on
+sram16x16, where every row of the specification is met, all three planted faults are caught
+and only items of `signoff/pending` are open. The trim rows come from the column bench
+(extracted critical column 15 with the load of the other 15) at VDDL 0.72 V and the code that
+the trim procedure picks for each process. The input timing comes from `make timing`, outside
+CI.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| bit errors, whole macro, 100 MHz | 0 | 0 at every corner | macro bench |
-| clock to Q and power at tt, whole macro | 5 ns, 300 uW | 1.802 ns, 290.8 uW | macro bench |
-| read back at 0.72 V, picked code | 0 | 0 at every corner | trim bench |
-| picked code | | 0 (tt, ss, ff, fs), 4 (sf) | trim bench |
-| clock to Q at 0.72 V, picked code | 5 ns | 4.404 ns at ss_cold; 1.482 to 3.177 ns elsewhere | trim bench |
-| split at 0.72 V, picked code | 120 mV | 125.91 mV (ff_hot) to 148.13 mV (fs_hot) | trim bench |
-| split at 0.72 V, default code (stretch) | 120 mV | 130.45 to 159.27 mV | trim bench |
-| clock to Q at 0.72 V, default code (stretch) | 5 ns | 4.555 ns at ss_cold | trim bench |
-| bit errors at 0.65 V, tt (stretch) | 0 | 0, clock to Q 3.879 ns, split 124.4 mV | trim bench |
-| model against transistors, clock to Q at tt | 15% | 11.4% (model 1.597 ns) | model and macro benches |
-| model's split at the default code, tt | 120 mV | 155.44 mV | model bench |
-| march bench failed checks, reset unknowns | 0 | 0, 0 | march bench |
-| flow: violations, setup and hold slack | 0, 0, 0 | 0, 3.84 ns, 0.11 ns | flow bench |
-| hold margin, mean - 6 sigma | 40 mV | 219.7 mV | hold bench, 200 samples |
-| timing order (replica lead, precharge, latches, write window) | as rows | met at every corner | trim bench |
+| bit errors, whole macro, 100 MHz | 0 | 0 at every corner | CI of 6a33f9e, macro bench |
+| clock to Q at tt, whole macro | 5 ns | 1.800 ns | CI of 6a33f9e, macro bench |
+| power at tt at the macro's VDDL and VDD pins | 300 uW | 266.88 uW (VDDL 248.66, VDD 18.22) | CI of 6a33f9e, macro bench |
+| read back at 0.72 V, picked code | 0 | 0 at every corner | CI of 6a33f9e, trim bench |
+| picked code | | 0 (tt, ss, ff, fs), 4 (sf) | CI of 6a33f9e, trim bench |
+| clock to Q at 0.72 V, picked code | 5 ns | 4.404 ns at ss_cold; 1.482 to 3.177 ns elsewhere | CI of 6a33f9e, trim bench |
+| split at 0.72 V, picked code | 120 mV | 125.91 mV (ff_hot) to 148.13 mV (fs_hot) | CI of 6a33f9e, trim bench |
+| split at 0.72 V, default code (stretch) | 120 mV | 130.45 to 159.27 mV | CI of 6a33f9e, trim bench |
+| clock to Q at 0.72 V, default code (stretch) | 5 ns | 4.555 ns at ss_cold | CI of 6a33f9e, trim bench |
+| bit errors at 0.65 V, tt (stretch) | 0 | 0 | CI of 6a33f9e, trim bench |
+| model against transistors, clock to Q at tt | 15% | 11.3% (model 1.597 ns) | CI of 6a33f9e, model and macro benches |
+| model's split at the default code, every corner | 120 mV | 131.61 mV (sf_cold) to 174.18 mV (ff_hot) | CI of 6a33f9e, model bench |
+| march bench failed checks, reset unknowns | 0 | 0, 0 | CI of 6a33f9e, march bench |
+| flow: violations, setup and hold slack | 0, 0, 0 | 0, 3.84 ns, 0.11 ns | CI of 6a33f9e, flow bench |
+| hold margin, mean - 6 sigma | 40 mV | 219.7 mV | CI of 6a33f9e, hold bench, 200 samples |
+| timing order (replica lead, precharge, latches, write window) | as rows | met at every corner | CI of 6a33f9e, trim bench |
+| input setup and hold, worst direction | none | A setup 2.063 ns, CEN 2.422 ns, WEN 2.532 ns, D 1.375 ns at ss_cold; every hold negative | `make timing` on a41d502 |
 
-The array has its own configuration, `signoff/sram_array.toml`, which passed: DRC and LVS
-clean, array standby at ff_hot under 1 uA, and an area of 52.73 x 64.83 um (3418.5 um2).
+The array has its own configuration, `signoff/sram_array.toml`, which passed in the CI of
+6a33f9e: DRC and LVS clean, array standby at ff_hot under 1 uA, and an area of 52.73 x
+64.83 um (3418.5 um2).
 
 ## Commands
 
@@ -104,12 +106,13 @@ must read untrimmed everywhere, and the fault takes it to 103.0 mV at sf_cold, w
 caught (design notes, the replica fault judged at every corner). Four of the five processes
 now pick the fastest code.
 
-The CI of cde7ce2 took 32.9 minutes of wall time and 202.1 CPU minutes (12,124 s of user
-time) on 8 cores (`nproc`) with nothing else running, and the CI of 1e4c5e0 31.2 minutes and
-193.0 CPU minutes (11,577 s) beside runs outside CI at the lowest priority. The same work on
-either side of the 200 CPU minutes that a two-core machine allows keeps `ci_cpu_time` open
-in `signoff/pending`; that of d09bb8d took 233.0. Rows and records that are not met are
-listed with their reasons in `signoff/pending`, which CI prints. The datasheet is
+The CI of 6a33f9e took 28.8 minutes of wall time and 173.1 CPU minutes (10,388 s of user
+time, 100 s of system time) on 8 cores (`nproc` 8) with nothing else running. Nearly the
+same work (the circuits of 6a33f9e, with one bench supply fewer and the fault's row at tt
+alone) took 202.1 CPU minutes in the CI of cde7ce2, 193.0 in that of 1e4c5e0 and 174.4 in
+that of 72fc38c. One recorded run thus lies over the 200 CPU minutes that a two-core machine
+allows, and `ci_cpu_time` stays open in `signoff/pending`. Rows and records that are not met
+are listed with their reasons in `signoff/pending`, which CI prints. The datasheet is
 `doc/datasheet.rst`.
 
 ## Runs outside CI
