@@ -180,7 +180,8 @@ while search le last_search
     * STIMULUS
     * Two CLK edges, r1 and r2, 10 ns apart and each 5 ns high unless a CLK search moves them.
     * Each input holds its first level until its first time, then its second until its second
-    * time, then its third. The first edge always reads. The timed edge comes trying before
+    * time, then its third. Times of 40 ns and later lie beyond the run, so the levels after
+    * them are never reached. The first edge always reads. The timed edge comes trying before
     * r2 for setup and trying after it for hold.
     let r1 = 2
     let f1 = 7
@@ -194,6 +195,7 @@ while search le last_search
     let ta1 = 4
     let a1 = 0
     let ta2 = 40
+    let a2 = 0
     let c0 = 0
     let tc1 = 40
     let c1 = 0
@@ -223,6 +225,7 @@ while search le last_search
         let ta1 = 4
         let a1 = 1 - rise
         let ta2 = timed
+        let a2 = rise
       end
       let expect_first = a0
       let expect_second = at_edge
@@ -242,7 +245,6 @@ while search le last_search
       * A write of 0 into row 15 at r2 if WEN is low there, else a read of row 0 with D high.
       let tw1 = timed
       let w1 = 0
-      let w2 = 0
       if rise > 0
         let tw1 = 4
         let tw2 = timed
@@ -256,19 +258,15 @@ while search le last_search
         let flip15 = 1
       else
         let d0 = 1
-        let d1 = 1
-        let d2 = 1
       end
     end
     if input eq 3
       * WEN low from 4 ns, and a write at r2 of 1 into row 0 or of 0 into row 15.
       let tw1 = 4
       let w1 = 0
-      let w2 = 0
       let d0 = 1 - rise
       let td1 = timed
       let d1 = rise
-      let d2 = rise
       let expect_second = -1
       if at_edge eq 0
         let a0 = 0
@@ -287,12 +285,6 @@ while search le last_search
       let f1 = 10
       let r2 = f1 + trying
       let f2 = r2 + 5
-    end
-    let a2 = a1
-    if input eq 0
-      if setup eq 0
-        let a2 = rise
-      end
     end
     let ta1 = ta1 + input_delay
     let ta2 = ta2 + input_delay

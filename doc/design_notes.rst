@@ -2561,6 +2561,17 @@ Input timing after the replica wordline fix
    sf_cold gained 0.17 ns of address setup. The datasheet keeps the table of 9784210 and
    says so. The run took 2,841 s of wall time and 2,122 s of user time.
 
+WEN searches that never returned to a read
+   In the first cut of the searches, the WEN block set the level after WEN's second edge to
+   low for both directions, so in the two searches whose timed edge is WEN rising
+   (``wen_setup_rise_ns`` and ``wen_hold_rise_ns``) WEN fell at 4 ns and never rose again.
+   The searches around the ideal macro found no boundary in either bracket: every setup run
+   failed and every hold run passed. The rising case now sets the level after the timed edge
+   high, and both searches give figures around the ideal macro and the real one. After the
+   recorded run, levels that no run reaches (those after edges at 40 ns and later) were taken
+   out of the bench; the sixteen searches around the ideal macro at an input delay of 0.3 ns
+   printed the same 144 lines before and after.
+
 Input timing in both directions, run of commit a41d502
    ``make timing`` (``signoff sim -j 8 --out build/timing/run --corner
    tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.72`` on ``timing/sram16x16_timing.toml`` with

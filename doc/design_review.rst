@@ -263,7 +263,8 @@ row says otherwise, not yet built or covered.
      - serious
      - ``model_split_default`` is judged at every corner, because the default code must
        read untrimmed everywhere. The design was not changed. With the fault the model's
-       split at sf_cold falls from 131.61 to 103.04 mV.
+       split at sf_cold falls from 131.61 to 103.04 mV (model bench at five corners on the
+       tree of 72fc38c, and the faults check of the CI of 6a33f9e).
      - the faults check of ``signoff/sram16x16.toml`` (``replica_strength``)
    * - DR35
      - Setup was searched with the address rising to row 15 and hold with it falling back,
@@ -285,8 +286,8 @@ row says otherwise, not yet built or covered.
        budgeted at the code that the procedure then picks.
      - planned with the drawn periphery, not yet covered
    * - DR37
-     - 290.8 uW at tt leaves 9.2 uW under the 300 uW row, while the control, timer, decoder
-       and data latches carry wire loads on 19 nets of 240 instances.
+     - 290.8 uW at tt (CI of cde7ce2) leaves 9.2 uW under the 300 uW row, while the control,
+       timer, decoder and data latches carry wire loads on 19 nets of 240 instances.
      - serious
      - The macro bench prints its power by supply. Every net of those blocks gets a wire
        estimate, a recorded run gives the power by block, and the power at tt is cut to
@@ -294,7 +295,8 @@ row says otherwise, not yet built or covered.
      - ``power_vddl_uw`` and ``power_vdd_uw`` on the macro bench; the rest is planned, not
        yet covered
    * - DR38
-     - The recorded CIs took 163.1 to 202.1 CPU minutes against 200 on two cores, and every
+     - The recorded CIs took 163.1 to 202.1 CPU minutes against 200 on two cores (design
+       notes, CPU time of the whole CI), and every
        planned step adds runs.
      - serious
      - Each landing records the CPU time of its CI and keeps it within 200 CPU minutes. The

@@ -125,7 +125,7 @@ These make targets run longer sweeps whose results are recorded in the design no
 | `make macro-0v65` | the whole macro at VDDL 0.65 V |
 | `make crossings` | the corner crossings, judged by `signoff run` |
 | `make mismatch-order` | the timing-order and power-up rows with 20 mismatch samples at ss_cold and ff_hot (about 70 minutes on three cores) |
-| `make timing` | setup and hold of A, CEN, WEN and D in both directions and the CLK phases at every corner at VDDL 0.72 V (148 CPU minutes, 21 minutes on eight cores) |
+| `make timing` | setup and hold of A, CEN, WEN and D in both directions and the CLK phases at every corner at VDDL 0.72 V (148 CPU minutes, 21 minutes on eight cores, run on commit a41d502) |
 | `make layout-rules` | the project's own measure of the kit's LU.b and wide-metal rules on the drawn array |
 | `make schematic-plots` | the PNG drawings of the cell, sense amplifier, level converter and column periphery |
 
