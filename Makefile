@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists generated layout layout-rules schematic-plots datasheet-plots check test signoff macro macro-0v65 crossings mismatch-order timing clean
+.PHONY: all netlists generated layout layout-rules schematic-plots datasheet-plots check test signoff macro macro-0v65 crossings mismatch-order timing power-blocks clean
 
 all: netlists generated layout
 
@@ -56,6 +56,7 @@ generated:
 	$(PYTHON) scripts/gen_pattern.py --check benches/pattern.spice
 	$(PYTHON) scripts/gen_preset.py --check benches/preset.spice
 	$(PYTHON) scripts/gen_preset.py --prefix xarray. --even 0x5555 --odd 0xAAAA --check benches/standby_ic.spice
+	$(PYTHON) scripts/wire_estimates.py --check spice/sram_ctrl.spice spice/sram_timer.spice spice/sram_decoder.spice spice/sram_din.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -134,6 +135,21 @@ timing: all
 	  /usr/bin/time -f "%e s wall, %U s user, %S s system" $$command 2>&1; \
 	  echo "finished $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee $(TIMING_OUT)/timing.txt
 	test -s $(TIMING_OUT)/run/spec/values.csv
+
+# POWER BY BLOCK
+# Outside CI. The macro bench and a copy of it with a supply for each block, at tt, side by
+# side. The record keeps signoff's output with the commit and the CPU and wall time.
+POWER_CONFIG := power/sram16x16_power.toml
+POWER_OUT := build/power
+
+power-blocks: all
+	mkdir -p $(POWER_OUT)
+	$(PYTHON) scripts/gen_power_blocks.py --out $(POWER_OUT)/power_blocks.sp
+	command="signoff sim -j 2 --out $(POWER_OUT)/run --corner tt $(POWER_CONFIG) power_blocks macro"; \
+	{ echo "$$command"; echo "commit $$(git describe --always --dirty), started $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+	  /usr/bin/time -f "%e s wall, %U s user, %S s system" $$command 2>&1; \
+	  echo "finished $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee $(POWER_OUT)/power.txt
+	test -s $(POWER_OUT)/run/spec/values.csv
 
 # Datasheet plots and trim table from a sign-off run of sram16x16, outside CI:
 # make datasheet-plots COMMIT=<commit of the run> [RUN=<its folder>]

@@ -110,12 +110,15 @@ xcq15 q15 0 cparasitic c=10f
 
 * RUN
 * The macro loosens the project's reltol, because the column bench carries the timing and
-* split rows. Gear at 2e-3 reads back the same as the project's setting, with clock to Q and
-* power within 0.5% at tt and ss_cold. Trapezoidal integration stopped at a CLK buffer edge
-* at such tolerances, and gear at 5e-3 misread the read-all phase at tt.
+* split rows. Gear at 2e-3 read back the same as the project's setting, with clock to Q and
+* power within 0.5% at tt and ss_cold. With the wire estimates its time step collapsed at the
+* CLK input buffer at sf_cold and ss_cold under the project's trtol of 10, which suits
+* trapezoidal integration; gear runs at ngspice's own trtol of 7, with which both runs went
+* through. Trapezoidal integration stopped at that buffer at such tolerances, and gear at
+* 5e-3 misread the read-all phase at tt.
 * It starts from the presets (uic), since the operating point of the whole macro falls back
 * to gmin stepping and took about a minute of every run.
-.options reltol=2e-3 method=gear
+.options reltol=2e-3 method=gear trtol=7
 .tran 50p {pattern_stop} 0 200p uic
 * The power window and supplies reach the control section as vectors. The measures sit
 * there too, since netlist .meas cards make ngspice run the whole transient a second time

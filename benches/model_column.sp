@@ -4,6 +4,7 @@ sram16x16 model parameters: two reads of the extracted critical column
 .include ../spice/sram_decoder.spice
 .include ../spice/sram_timer.spice
 .include ../spice/sram_ctrl.spice
+.include ../spice/sram_din.spice
 
 * SUPPLIES
 vvddl vddl 0 {vdd}
@@ -44,18 +45,19 @@ xbt1 trim1 trim1_s vddh 0 sg13g2_buf_2
 xbt2 trim2 trim2_s vddh 0 sg13g2_buf_2
 
 * CONTROL, DECODE AND TIMING
-xctrl clk cen wen a0 a1 a2 a3 done_n rwlr
+xctrl clk cen wen a0 a1 a2 a3 done_n idle
 + al0 al1 al2 al3 an0 an1 an2 an3 en enb
 + rden wren pre_n foot we sarst vddl 0 sram_ctrl
 xdec al0 al1 al2 al3 an0 an1 an2 an3 rden wren
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vddl 0 sram_decoder
-xtim rden wren pre_n sarst trim0 trim1 trim2 rwlr sae done_n vddl 0 sram_timer
+xtim rden wren we pre_n sarst trim0 trim1 trim2 rwlr idle sae done_n vddl 0 sram_timer
 
-* DATA LATCH OF COLUMN 15
-xld15 d15 en enb dl15 dn15 vddl 0 sram_latch
-xcdl15 dl15 0 cparasitic c=8f
+* DATA LATCHES
+* The whole block with its enable buffers. Only D15 moves; the other inputs are held low.
+xdin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d15 en enb
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vddl 0 sram_din
 
 * COLUMN 15 AND THE LOAD OF THE OTHER 15
 xcol bl15 blb15
@@ -65,7 +67,7 @@ xcol bl15 blb15
 xp15 bl15 blb15 pre_n we dl15 sae sarst q15 vddl vddh 0 sram_periph
 xload wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ foot pre_n we sae sarst en enb vddl 0 sram_colload
++ foot pre_n we sae sarst vddl 0 sram_colload
 
 * Q LOAD
 xlq15 ql15 q15 vddh 0 sg13g2_buf_2

@@ -34,14 +34,14 @@ xbt1 trim1 trim1_s vddh 0 sg13g2_buf_2
 xbt2 trim2 trim2_s vddh 0 sg13g2_buf_2
 
 * TIMER AND ITS LOADS
-xtim rden 0 pre_n sarst trim0 trim1 trim2 rwlr sae done_n vddl 0 sram_timer
+xtim rden 0 0 pre_n sarst trim0 trim1 trim2 rwlr idle sae done_n vddl 0 sram_timer
 xdl rden 0 vddl 0 sram_decload
 xp15 bl15 blb15 pre_n 0 0 sae sarst q15 vddl vddh 0 sram_periph
 xcbl bl15 0 cparasitic c=22.45f
 xcblb blb15 0 cparasitic c=22.45f
 xload 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 pre_n 0 sae sarst 0 0 vddl 0 sram_colload
++ 0 pre_n 0 sae sarst vddl 0 sram_colload
 xldone done_n 0 vddl 0 sram_inv4
 xcq15 q15 0 cparasitic c=10f
 

@@ -2715,6 +2715,186 @@ Input timing in both directions, run of commit a41d502
    The datasheet takes, for each input and corner, the worse of the two directions, rounded
    up to the next ps.
 
+Margin before drawing
+---------------------
+
+Wire estimates
+   Every net of ``sram_ctrl``, ``sram_timer``, ``sram_decoder`` and ``sram_din`` carries a
+   ``cparasitic`` wire load, typed into a section at the end of each netlist by
+   ``scripts/wire_estimates.py`` (``make generated`` checks that the sections are what the
+   script types). The rule:
+
+   - Capacitance per um, from the extracted array of the CI run of commit 6a33f9e
+     (``build/signoff/sram_array/netlists/sram_array.spice`` of the clean clone, every
+     capacitor that touches the net summed): a Metal1 wordline carries 16.58 fF (WWL0) and
+     15.17 fF (RWL0) over the 52 um of 16 columns, 0.32 and 0.29 fF/um, and a Metal2 bitline
+     22.45 fF over the 63.44 um of 16 rows, 0.354 fF/um. The rule takes 0.32 fF/um for
+     Metal1 and 0.35 fF/um for Metal2. The array has no Metal3; Metal3 takes the Metal2
+     figure, which bounds it, since the kit's extraction table gives Metal3 less area and
+     fringe capacitance than Metal2 (11.99 against 18.18 aF/um2, 31.35 against 34.80 aF/um).
+   - A local net runs 3 um of Metal1 for each pin that it has in the block, plus 3 um. Pins
+     are counted from the netlist: each terminal of a device and each pin of a leaf cell's
+     instance. Gates set side by side as one driver (six x4 NANDs on RDEN) count a pin each.
+   - A route runs the length that the floorplan below gives it. Where a route passes all of
+     a net's pins in the block it replaces the local net, otherwise it adds to it.
+   - Loads that are design choices stay outside the rule: the replica bitline's 22.45 fF (the
+     extracted array bitline; its section below the array follows the drawn slice, design
+     review DR36), the replica's other bitline and the sense enable copy's 3.85 fF.
+
+   Floorplan (origin at the array's lower left corner, um): the array 52.0 x 63.44 at the
+   column pitch of 3.25 um and the row pitch of 3.965 um; the column periphery under it, about
+   30 um tall; the 16 data latches in a row under their slices; the decoder left of the
+   array, one row of gates a wordline pair, with the predecoders below row 0; the control and
+   the address, CEN and WEN latches in the corner between the decoder and the periphery;
+   the timer's replica column at the array's right edge with its logic below it. The routes:
+
+   =====================================================  ==========  ====================
+   Route                                                  Length, um  Nets
+   =====================================================  ==========  ====================
+   predecode lines up the 16 rows                         68.4        pl0-3, ph0-3
+   enables past the 16 row drivers                        68.4        RDEN, WREN (decoder)
+   enables from the corner to the replica driver          74          RDEN, WREN (timer)
+   DONE_N and IDLE back to the corner                     74          DONE_N, IDLE
+   replica wordline up the replica column                 63.4        RWLR
+   WE from the last column to the IDLE gates              5           WE (timer)
+   input pins up to their latches                         15          CLK, CEN, WEN, A0-3
+   trim code from its pins to the timer                   20          TRIM0-2
+   buffered data latch enables along the 16 latches       67          en_d, enb_d
+   latched data up its slice to the write driver          30          DL0-15
+   lines across the columns (sram16x16, sram_colload)     62          PRE_N, WE, SAE,
+                                                                      SARST, FOOT
+   =====================================================  ==========  ====================
+
+   The lines across the columns carried 15.4 fF each (77 um at the old 4.2 um pitch and
+   0.2 fF/um); they carry 21.7 fF by the same rule until the drawn periphery replaces them.
+   The data lines carried 8 fF at the macro level; they now carry their estimate in
+   ``sram_din``, and the column benches carry the whole ``sram_din``.
+
+What the estimates alone moved
+   On the tree with the estimates and no other change (uncommitted, on commit 613f9ab), the
+   macro bench at tt (``signoff sim signoff/sram16x16.toml macro --corner tt``) read back with
+   0 errors, with clock to Q 2.015 ns against 1.800 ns and the power at the pins 295.75 uW
+   (VDDL 276.37, VDD 19.39) against 266.88 uW in the CI of 6a33f9e: 28.9 uW for the wire. The
+   column bench at ss_cold (``signoff sim ... trim --corner ss_cold``) did not finish: in the
+   model's short column at 0.72 V and -20 C the second read found its bitline at 0.24 V, and
+   "the level converter never switches". The read that came before it had ended about
+   2.1 ns later than without the wire (ngspice on a copy of that deck with the control's
+   nodes saved: DONE_N 0.94 ns later, RDEN 1.31 ns, the replica wordline 1.77 ns, PRE_N
+   2.13 ns), so the precharge came back 0.6 ns before the next edge instead of 3 ns, and a
+   bitline that a read had taken to 0.25 V did not recover.
+
+Replica wordline routed back to the control
+   The control turned the precharge back on from the replica wordline, which falls last of
+   every wordline. With the timer at the array's right edge that wordline also ran 74 um back
+   to the corner, 25.9 fF on top of its 22.2 fF up the replica column, and it rose 0.5 ns
+   later than before and 0.22 ns behind the real one at ss_cold. The timer now takes IDLE, the
+   NOR of the replica wordline and WE at the far end of its line, beside the replica
+   wordline's end, and only IDLE runs back; two replica wordline drivers keep its rise with
+   the real one's (0.012 ns apart in the short column at ss_cold).
+
+Bitlines not recovered after a read at ss_cold
+   With IDLE, the short column at ss_cold still found the second read's bitline at 0.42 V:
+   the precharge came back 1.2 ns before the edge. Four reset gates on each enable latch in
+   place of two, six precharge NAND3 in place of four and six DONE NORs in place of four
+   moved PRE_N 1.05 ns earlier, and the bitline was back at 0.709 V at the next edge (short
+   column, ngspice, the same deck).
+
+Input latches reopened too late at ss_cold
+   The column bench at ss_cold on that tree (``signoff sim ... trim --corner ss_cold``, with
+   the estimates, IDLE and the upsizes above) read 15 bits wrong at the picked code, with the
+   replica wordline 0.69 ns ahead of a real one, a split of 8.65 mV and the latches open again
+   only 7.97 ns after the edge. The pattern moves its inputs 0.5 ns after an edge, so they
+   wait at the closed latches: the WEN latch's output then settled after the next edge (0.6
+   um output PMOS into the x4 select NANDs and their wire), the edge still found the last
+   cycle's select, and a read cycle began with a write set pulse. Four changes, each run on
+   the column bench at ss_cold and ff_hot at code 0 (ngspice on copies of the deck, the
+   measures of ``sram_meas.column`` and ``sram_meas.order``): the latch's output inverters
+   at twice their width (the stale select went), the latches opened by the two reset
+   enable latches and WE instead of RDEN and WREN at their far ends (a NAND3 of wc_idle,
+   rdenb and wrenb; the sizes and the race are in the control's netlist), a third gate in
+   each stage of WE, and two IDLE NORs in place of three, which put the replica wordline
+   0.10 ns behind the real one. On the last the column bench at ss_cold read with 0 errors,
+   clock to Q 4.889 ns, split 132.66 mV, replica 0.086 ns off the real wordline, latches open
+   again after 6.90 ns and a write margin of 2.94 ns; at ff_hot 0 errors, replica 0.031 ns
+   off and a write margin of 0.84 ns.
+
+Tried and not kept
+   - Enable latches of two small NANDs with an x4 and an x16 inverter, or x4 NANDs with
+     three x16 inverters, driving RDEN and WREN: at 0.72 V and -20 C each added stage cost
+     0.4 to 0.5 ns, because its input must pass a high threshold before it moves, and RDEN
+     rose 1.5 to 2.7 ns after its set pulse against 0.6 ns.
+   - rw_low taken from the same NOR as rw_idle: it put the six precharge NAND3 on the path
+     that reopens the latches, which then opened 9.29 ns after the edge.
+   - One x16 inverter on SARST in place of two: SARST's release also frees the sense enable
+     driver, and the timer at ss_cold then fired so late that the model's access was 5.10 ns
+     and its split 169 mV at code 0 (``signoff sim ... trim --corner ss_cold`` on that tree,
+     stopped after the model runs).
+
+Power by block
+   ``make power-blocks`` types a copy of the macro bench with a supply for each block
+   (``scripts/gen_power_blocks.py``) and runs it beside the macro bench at tt
+   (``power/sram16x16_power.toml``). The copy's blocks add up to its own total by
+   construction; its row ``blocks_complete`` shows that nothing was left on the shared
+   supplies (0 %), and its sum is set beside the macro bench of the same run. The write
+   driver's pull-downs draw nothing from a supply: the charge that they take off a bitline
+   comes back through the precharge, which counts it, as it counts the read swing of the
+   bitlines.
+
+   The first breakdown (attempt 1 below, uncommitted tree) showed where the power goes: the
+   control 108.42 uW and the timer 72.73 uW of 310.19 uW. A copy of the column bench at tt
+   with a supply for each section of the control and the timer (ngspice, uncommitted deck,
+   power window 200 to 520 ns) split them further, in uW: control latch enable 13.2, input
+   latches 2.3, access select 3.0, hold-off 2.5, set pulses 15.9, enable latches 22.5,
+   precharge 15.8, sense amplifier reset 16.4, write 13.1; timer replica wordline 9.2,
+   replica bitline 11.9, bleeder 7.4, sense enable with its copy 22.4, detector 2.6, IDLE
+   6.2, DONE 10.7. Most of it is the lines that cross the macro (RDEN, WREN, PRE_N, SARST,
+   WE, SAE, the replica bitline) and the x4 and x16 gates that drive them.
+
+Whole macro misread after a write at ss_cold
+   With the changes above and two replica stacks off (the ``signoff sim`` runs of trim,
+   macro, model, ctrl and standby at every corner on that tree, uncommitted), the column bench
+   met every row at every corner at the picked codes (code 0 at tt, ss, ff and fs, 5 at sf;
+   at ss_cold clock to Q 4.938 ns, split 134.47 mV, replica 0.086 ns off, latches open again
+   after 6.92 ns). The whole macro, which runs at the default code, read 32 bits wrong at
+   ss_cold: every bit of the first read after each write phase, whose Q moved only 6.6 ns
+   after the edge. A write at the default code ends later than at code 0, since the stacks
+   help the write pull-down discharge the replica bitline, and the bitlines that the write
+   had taken to 0 V were not back before that read. The write pull-down went from 2 to 4 um:
+   on the column bench at ss_cold at the default code the latches then opened again after
+   6.66 ns, every bit read right, and clock to Q was 5.009 ns; at ff_hot at code 0 the write
+   margin was 0.774 ns against at least 0.4 ns (ngspice on copies of the deck).
+
+Macro bench stopped by the time step
+   On the same tree the macro bench at sf_cold stopped at 712.7 ns, and with the 4 um write
+   pull-down at ss_cold at 574.0 ns, each with "timestep too small" at the internal node of
+   the bench's CLK input buffer, the kit buffer that had stopped it before under trapezoidal
+   integration.
+   On copies of the two run folders (ngspice) the run at sf_cold went through at reltol
+   1e-3, with rshunt=1e12, with a 100 ps largest step, and with trtol 7, ngspice's default,
+   in place of the project's 10, which suits trapezoidal integration; the run at ss_cold went
+   through with trtol 7 and read back with 0 errors. That so many small changes pass shows
+   how narrow the collapse is. The macro bench keeps reltol 2e-3 and gear and takes trtol 7,
+   which tightens the step control of every step and costs less time than reltol 1e-3.
+
+Cut attempts
+   The specification's 300 uW at tt and 5 ns at ss_cold held before the wire; the cut asks
+   for 270 uW and 4.5 ns with it. Each attempt below is a tree that was run, uncommitted,
+   on the way to the commit of this step.
+
+   1. Estimates, IDLE at the timer, buffered data latch enables, four reset gates, six
+      precharge NAND3, six DONE NORs and two replica wordline drivers: 310.19 uW at tt
+      (``make power-blocks`` on that tree, macro bench and block sum agree), clock to Q at
+      ss_cold not measured: the column bench read 15 bits wrong (7.14 ns where it read).
+   2. As 1, with the sense amplifiers' isolation and output PMOS at 2 um, one detector gate,
+      no extra load on the sense enable copy, the input latch outputs at twice their width,
+      the wordline driver's enable PMOS at 2.4 um, the latches opened from the reset enable
+      latches and three gates a stage on WE: 300.23 uW at tt (the block sum; the macro bench
+      gave the same over the power window and then stopped at 661 ns with a collapsed time
+      step), clock to Q 4.876 ns at ss_cold at code 0 on a copy of the column bench.
+   3. As 2, with two IDLE NORs, five precharge NAND3, the write pull-down at 4 um and one
+      replica stack from always on to off, which is the commit of this step: see the CI
+      figures below.
+
 Measurements
 ------------
 

@@ -3,7 +3,7 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDL VDD VSS
 
 * CONTROL, DECODE AND TIMING
-xctrl CLK CEN WEN A0 A1 A2 A3 done_n rwlr
+xctrl CLK CEN WEN A0 A1 A2 A3 done_n idle
 + al0 al1 al2 al3 an0 an1 an2 an3 en enb
 + rden wren pre_n foot we sarst VDDL VSS sram_ctrl
 xdin D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 en enb
@@ -12,7 +12,7 @@ xdec al0 al1 al2 al3 an0 an1 an2 an3 rden wren
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + VDDL VSS sram_decoder
-xtim rden wren pre_n sarst TRIM0 TRIM1 TRIM2 rwlr sae done_n VDDL VSS sram_timer
+xtim rden wren we pre_n sarst TRIM0 TRIM1 TRIM2 rwlr idle sae done_n VDDL VSS sram_timer
 
 * ARRAY
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
@@ -40,27 +40,12 @@ xp14 bl14 blb14 pre_n we dl14 sae sarst Q14 VDDL VDD VSS sram_periph
 xp15 bl15 blb15 pre_n we dl15 sae sarst Q15 VDDL VDD VSS sram_periph
 
 * LINES ACROSS THE COLUMNS
-* 16 columns at the 4.2 um pitch plus 10 um, 77 um at 0.2 fF/um.
-xcsae sae VSS cparasitic c=15.4f
-xcpre_n pre_n VSS cparasitic c=15.4f
-xcfoot foot VSS cparasitic c=15.4f
-xcwe we VSS cparasitic c=15.4f
-xcsarst sarst VSS cparasitic c=15.4f
-* Data from the latches, 40 um on average.
-xcdl0 dl0 VSS cparasitic c=8f
-xcdl1 dl1 VSS cparasitic c=8f
-xcdl2 dl2 VSS cparasitic c=8f
-xcdl3 dl3 VSS cparasitic c=8f
-xcdl4 dl4 VSS cparasitic c=8f
-xcdl5 dl5 VSS cparasitic c=8f
-xcdl6 dl6 VSS cparasitic c=8f
-xcdl7 dl7 VSS cparasitic c=8f
-xcdl8 dl8 VSS cparasitic c=8f
-xcdl9 dl9 VSS cparasitic c=8f
-xcdl10 dl10 VSS cparasitic c=8f
-xcdl11 dl11 VSS cparasitic c=8f
-xcdl12 dl12 VSS cparasitic c=8f
-xcdl13 dl13 VSS cparasitic c=8f
-xcdl14 dl14 VSS cparasitic c=8f
-xcdl15 dl15 VSS cparasitic c=8f
+* By the rule of the design notes (Wire estimates): from the control's edge of the corner, or
+* the timer's, across the 16 columns at the 3.25 um pitch, 62 um of Metal3 at 0.35 fF/um.
+* The data lines carry their estimates in sram_din.
+xcsae sae VSS cparasitic c=21.7f
+xcpre_n pre_n VSS cparasitic c=21.7f
+xcfoot foot VSS cparasitic c=21.7f
+xcwe we VSS cparasitic c=21.7f
+xcsarst sarst VSS cparasitic c=21.7f
 .ends sram16x16

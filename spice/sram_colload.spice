@@ -1,7 +1,7 @@
 .subckt sram_colload
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ FOOT PRE_N WE SAE SARST EN ENB VDDL VSS
++ FOOT PRE_N WE SAE SARST VDDL VSS
 
 * WORDLINES
 * Gates of 15 columns as one device each: two 0.3 um write access gates or two 0.5 um
@@ -79,27 +79,20 @@ xmfoot VSS FOOT VSS VSS sg13_lv_nmos w=15u l=0.13u ng=10 m=1
 xmpre VDDL PRE_N VDDL VDDL sg13_lv_pmos w=75u l=0.13u ng=30 m=1
 * 15 write drivers with two 4 um enable devices
 xmwe VSS WE VSS VSS sg13_lv_nmos w=120u l=0.13u ng=30 m=1
-* 15 sense amplifiers: two 3 um isolation PMOS and a 6 um tail on SAE
-xmsaep VDDL SAE VDDL VDDL sg13_lv_pmos w=90u l=0.13u ng=30 m=1
+* 15 sense amplifiers: two 2 um isolation PMOS and a 6 um tail on SAE
+xmsaep VDDL SAE VDDL VDDL sg13_lv_pmos w=60u l=0.13u ng=30 m=1
 xmsaen VSS SAE VSS VSS sg13_lv_nmos w=90u l=0.13u ng=30 m=1
-* 15 sense amplifiers on SARST: two 3 um isolation PMOS, the 4 um output PMOS, the
+* 15 sense amplifiers on SARST: two 2 um isolation PMOS, the 2 um output PMOS, the
 * reset inverter and the output pull-downs
-xmsrp VDDL SARST VDDL VDDL sg13_lv_pmos w=165u l=0.13u ng=30 m=1
+xmsrp VDDL SARST VDDL VDDL sg13_lv_pmos w=105u l=0.13u ng=30 m=1
 xmsrn VSS SARST VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=10 m=1
 
-* DATA LATCHES
-* 15 latches on the shared enables: 0.4 um NMOS and 0.3 um PMOS on EN, 0.6 um PMOS and
-* 0.2 um NMOS on ENB
-xmenn VSS EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=5 m=1
-xmenp VDDL EN VDDL VDDL sg13_lv_pmos w=4.5u l=0.13u ng=5 m=1
-xmenbp VDDL ENB VDDL VDDL sg13_lv_pmos w=9u l=0.13u ng=5 m=1
-xmenbn VSS ENB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=5 m=1
-
 * LINES ACROSS THE COLUMNS
-* 16 columns at the 4.2 um pitch plus 10 um, 77 um at 0.2 fF/um
-xcfoot FOOT VSS cparasitic c=15.4f
-xcpre PRE_N VSS cparasitic c=15.4f
-xcwe WE VSS cparasitic c=15.4f
-xcsae SAE VSS cparasitic c=15.4f
-xcsarst SARST VSS cparasitic c=15.4f
+* As in sram16x16: from the control's edge of the corner, or the timer's, across the 16
+* columns at the 3.25 um pitch, 62 um of Metal3 at 0.35 fF/um (design notes, Wire estimates)
+xcfoot FOOT VSS cparasitic c=21.7f
+xcpre PRE_N VSS cparasitic c=21.7f
+xcwe WE VSS cparasitic c=21.7f
+xcsae SAE VSS cparasitic c=21.7f
+xcsarst SARST VSS cparasitic c=21.7f
 .ends sram_colload

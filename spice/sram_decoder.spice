@@ -23,19 +23,6 @@ xphi1 phn1 ph1 VDDL VSS sram_inv4
 xphi2 phn2 ph2 VDDL VSS sram_inv4
 xphi3 phn3 ph3 VDDL VSS sram_inv4
 
-* PREDECODE LINES
-* Each runs along 16 rows at the 2.6 um cell pitch plus 10 um, 52 um at 0.2 fF/um.
-xcpl0 pl0 VSS cparasitic c=10.4f
-xcpl1 pl1 VSS cparasitic c=10.4f
-xcpl2 pl2 VSS cparasitic c=10.4f
-xcpl3 pl3 VSS cparasitic c=10.4f
-xcph0 ph0 VSS cparasitic c=10.4f
-xcph1 ph1 VSS cparasitic c=10.4f
-xcph2 ph2 VSS cparasitic c=10.4f
-xcph3 ph3 VSS cparasitic c=10.4f
-xcrden RDEN VSS cparasitic c=10.4f
-xcwren WREN VSS cparasitic c=10.4f
-
 * ROW SELECT
 xr0 ph0 pl0 sn0 VDDL VSS sram_nand2
 xr1 ph0 pl1 sn1 VDDL VSS sram_nand2
@@ -103,4 +90,102 @@ xr12d sel12 RDEN RWL12 VDDL VSS sram_wldrv
 xr13d sel13 RDEN RWL13 VDDL VSS sram_wldrv
 xr14d sel14 RDEN RWL14 VDDL VSS sram_wldrv
 xr15d sel15 RDEN RWL15 VDDL VSS sram_wldrv
+
+* WIRE ESTIMATES, typed by scripts/wire_estimates.py; run it, do not edit by hand.
+* Rule: 0.32 fF/um of Metal1, 0.35 fF/um of Metal2 or Metal3; a local net
+* 3 um of Metal1 for each pin in the block plus 3 um (design notes, Wire estimates).
+* Route: predecode lines up the 16 rows from the predecoders below row 0, 68.4 um, 23.94f a net
+xcr_pl0 pl0 VSS cparasitic c=23.94f
+xcr_pl1 pl1 VSS cparasitic c=23.94f
+xcr_pl2 pl2 VSS cparasitic c=23.94f
+xcr_pl3 pl3 VSS cparasitic c=23.94f
+xcr_ph0 ph0 VSS cparasitic c=23.94f
+xcr_ph1 ph1 VSS cparasitic c=23.94f
+xcr_ph2 ph2 VSS cparasitic c=23.94f
+xcr_ph3 ph3 VSS cparasitic c=23.94f
+* Route: enables past the 16 row drivers of each, 68.4 um, 23.94f a net
+xcr_rden RDEN VSS cparasitic c=23.94f
+xcr_wren WREN VSS cparasitic c=23.94f
+* Local nets: pins in the block
+xcl_a0 A0 VSS cparasitic c=2.88f
+xcl_a1 A1 VSS cparasitic c=2.88f
+xcl_a2 A2 VSS cparasitic c=2.88f
+xcl_a3 A3 VSS cparasitic c=2.88f
+xcl_a_n0 A_N0 VSS cparasitic c=2.88f
+xcl_a_n1 A_N1 VSS cparasitic c=2.88f
+xcl_a_n2 A_N2 VSS cparasitic c=2.88f
+xcl_a_n3 A_N3 VSS cparasitic c=2.88f
+xcl_rwl0 RWL0 VSS cparasitic c=1.92f
+xcl_rwl1 RWL1 VSS cparasitic c=1.92f
+xcl_rwl10 RWL10 VSS cparasitic c=1.92f
+xcl_rwl11 RWL11 VSS cparasitic c=1.92f
+xcl_rwl12 RWL12 VSS cparasitic c=1.92f
+xcl_rwl13 RWL13 VSS cparasitic c=1.92f
+xcl_rwl14 RWL14 VSS cparasitic c=1.92f
+xcl_rwl15 RWL15 VSS cparasitic c=1.92f
+xcl_rwl2 RWL2 VSS cparasitic c=1.92f
+xcl_rwl3 RWL3 VSS cparasitic c=1.92f
+xcl_rwl4 RWL4 VSS cparasitic c=1.92f
+xcl_rwl5 RWL5 VSS cparasitic c=1.92f
+xcl_rwl6 RWL6 VSS cparasitic c=1.92f
+xcl_rwl7 RWL7 VSS cparasitic c=1.92f
+xcl_rwl8 RWL8 VSS cparasitic c=1.92f
+xcl_rwl9 RWL9 VSS cparasitic c=1.92f
+xcl_wwl0 WWL0 VSS cparasitic c=1.92f
+xcl_wwl1 WWL1 VSS cparasitic c=1.92f
+xcl_wwl10 WWL10 VSS cparasitic c=1.92f
+xcl_wwl11 WWL11 VSS cparasitic c=1.92f
+xcl_wwl12 WWL12 VSS cparasitic c=1.92f
+xcl_wwl13 WWL13 VSS cparasitic c=1.92f
+xcl_wwl14 WWL14 VSS cparasitic c=1.92f
+xcl_wwl15 WWL15 VSS cparasitic c=1.92f
+xcl_wwl2 WWL2 VSS cparasitic c=1.92f
+xcl_wwl3 WWL3 VSS cparasitic c=1.92f
+xcl_wwl4 WWL4 VSS cparasitic c=1.92f
+xcl_wwl5 WWL5 VSS cparasitic c=1.92f
+xcl_wwl6 WWL6 VSS cparasitic c=1.92f
+xcl_wwl7 WWL7 VSS cparasitic c=1.92f
+xcl_wwl8 WWL8 VSS cparasitic c=1.92f
+xcl_wwl9 WWL9 VSS cparasitic c=1.92f
+xcl_phn0 phn0 VSS cparasitic c=2.88f
+xcl_phn1 phn1 VSS cparasitic c=2.88f
+xcl_phn2 phn2 VSS cparasitic c=2.88f
+xcl_phn3 phn3 VSS cparasitic c=2.88f
+xcl_pln0 pln0 VSS cparasitic c=2.88f
+xcl_pln1 pln1 VSS cparasitic c=2.88f
+xcl_pln2 pln2 VSS cparasitic c=2.88f
+xcl_pln3 pln3 VSS cparasitic c=2.88f
+xcl_sel0 sel0 VSS cparasitic c=3.84f
+xcl_sel1 sel1 VSS cparasitic c=3.84f
+xcl_sel10 sel10 VSS cparasitic c=3.84f
+xcl_sel11 sel11 VSS cparasitic c=3.84f
+xcl_sel12 sel12 VSS cparasitic c=3.84f
+xcl_sel13 sel13 VSS cparasitic c=3.84f
+xcl_sel14 sel14 VSS cparasitic c=3.84f
+xcl_sel15 sel15 VSS cparasitic c=3.84f
+xcl_sel2 sel2 VSS cparasitic c=3.84f
+xcl_sel3 sel3 VSS cparasitic c=3.84f
+xcl_sel4 sel4 VSS cparasitic c=3.84f
+xcl_sel5 sel5 VSS cparasitic c=3.84f
+xcl_sel6 sel6 VSS cparasitic c=3.84f
+xcl_sel7 sel7 VSS cparasitic c=3.84f
+xcl_sel8 sel8 VSS cparasitic c=3.84f
+xcl_sel9 sel9 VSS cparasitic c=3.84f
+xcl_sn0 sn0 VSS cparasitic c=2.88f
+xcl_sn1 sn1 VSS cparasitic c=2.88f
+xcl_sn10 sn10 VSS cparasitic c=2.88f
+xcl_sn11 sn11 VSS cparasitic c=2.88f
+xcl_sn12 sn12 VSS cparasitic c=2.88f
+xcl_sn13 sn13 VSS cparasitic c=2.88f
+xcl_sn14 sn14 VSS cparasitic c=2.88f
+xcl_sn15 sn15 VSS cparasitic c=2.88f
+xcl_sn2 sn2 VSS cparasitic c=2.88f
+xcl_sn3 sn3 VSS cparasitic c=2.88f
+xcl_sn4 sn4 VSS cparasitic c=2.88f
+xcl_sn5 sn5 VSS cparasitic c=2.88f
+xcl_sn6 sn6 VSS cparasitic c=2.88f
+xcl_sn7 sn7 VSS cparasitic c=2.88f
+xcl_sn8 sn8 VSS cparasitic c=2.88f
+xcl_sn9 sn9 VSS cparasitic c=2.88f
+* END OF WIRE ESTIMATES
 .ends sram_decoder

@@ -28,6 +28,7 @@ C {lab_pin.sym} 130 -400 0 0 {name=l14 lab=di}
 C {lab_pin.sym} 170 -370 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 170 -400 0 0 {name=l16 lab=VSS}
 T {feedback stage weak and clocked, so the input never fights it} 300 -280 0 0 0.2 0.2 {}
+T {output inverters 1.2u/0.6u: Q and QN drive x4 select NANDs and predecoders with their wire; at 0.6u the WEN latch settled after the next edge at ss_cold} 300 -240 0 0 0.2 0.2 {}
 T {data NMOS and output NMOS at 0.26 um, which at ss_cold carry 1.7 times the current of 0.13 um, so the address reaches the decoder about 0.3 ns sooner} 300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l17 lab=VDDL}
@@ -49,12 +50,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l29 lab=t2}
 C {lab_pin.sym} -20 0 0 0 {name=l30 lab=dd}
 C {lab_pin.sym} 20 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=MPY l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=MPY l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -230 0 0 {name=l33 lab=VDDL}
 C {lab_pin.sym} 130 -200 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 170 -170 0 0 {name=l35 lab=Q}
 C {lab_pin.sym} 170 -200 0 0 {name=l36 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -100 0 0 {name=MNY l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -100 0 0 {name=MNY l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -130 0 0 {name=l37 lab=Q}
 C {lab_pin.sym} 130 -100 0 0 {name=l38 lab=X}
 C {lab_pin.sym} 170 -70 0 0 {name=l39 lab=VSS}
@@ -79,12 +80,12 @@ C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=t4}
 C {lab_pin.sym} 280 0 0 0 {name=l54 lab=Q}
 C {lab_pin.sym} 320 30 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -200 0 0 {name=MPQ l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -200 0 0 {name=MPQ l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 -230 0 0 {name=l57 lab=VDDL}
 C {lab_pin.sym} 430 -200 0 0 {name=l58 lab=Q}
 C {lab_pin.sym} 470 -170 0 0 {name=l59 lab=QN}
 C {lab_pin.sym} 470 -200 0 0 {name=l60 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -100 0 0 {name=MNQ l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -100 0 0 {name=MNQ l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -130 0 0 {name=l61 lab=QN}
 C {lab_pin.sym} 430 -100 0 0 {name=l62 lab=Q}
 C {lab_pin.sym} 470 -70 0 0 {name=l63 lab=VSS}

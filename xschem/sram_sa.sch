@@ -12,24 +12,24 @@ C {opin.sym} 1040 -20 0 0 {name=p5 lab=OUT}
 C {opin.sym} 1420 -20 0 0 {name=p6 lab=OUTB}
 C {iopin.sym} -340 -300 2 0 {name=p7 lab=VDDL}
 C {iopin.sym} -740 240 2 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -220 0 0 {name=MPIR l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -100 0 0 {name=MPIE l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -220 0 0 {name=MPIR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -100 0 0 {name=MPIE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -100 0 0 {name=MPR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -100 0 1 {name=MPL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 40 0 1 {name=MNL l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=MNT l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -220 0 1 {name=MPIRB l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 1 {name=MPIEB l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -220 0 1 {name=MPIRB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 1 {name=MPIEB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -100 0 1 {name=MPRB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 -100 0 0 {name=MPLB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 40 0 0 {name=MNLB l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 60 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 180 0 0 {name=MNS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 990 -220 0 0 {name=MPOR l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPO l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 990 -220 0 0 {name=MPOR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPO l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 40 0 0 {name=MNO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 40 0 0 {name=MNOR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -100 0 0 {name=MPOB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -100 0 0 {name=MPOB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 40 0 0 {name=MNOB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=MNOBR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -580 -250 -580 -330 {}
@@ -174,12 +174,12 @@ N -600 60 -600 30 {}
 N -600 30 -600 0 {}
 C {lab_pin.sym} -600 0 0 1 {name=l28 lab=VDDL}
 T {Each B device is sized as its partner.
-MPIR, MPIE: 3u, the latch tracks a falling bitline to about 0.1 ns at ss_cold, and the SAE edge lifts it for a faster start
+MPIR, MPIE: 2u, the latch still follows a falling bitline before SAE at ss_cold, with a third less load on SAE and SARST than 3u
 MPR: 1.5u, latch back at VDDL about 1.5 ns after SARST at ss_cold
 MPL: small, off until a node falls, so it adds no offset and little load
 MNL: 6u x 0.3u, 1.8 um2, offset sigma near 6 mV. At 0.13u the length spread doubled it at ss
 MNT: 6u, the tail is not what limits firing at ss_cold
 MPS, MNS: local SARST inverter for the reset devices
 MPOR: shared by both NORs, only one side rises
-MPO, MPOB: NOR with SARST, both outputs low while SARST is high, even if SAE pulses. 4u raises the converter pull-down at ss_cold
+MPO, MPOB: NOR with SARST, both outputs low while SARST is high, even if SAE pulses. 2u, half the SARST load of 4u; the converter still flips within the clock to Q at ss_cold
 MNO, MNOB: 0.5u, only holds the output low} -700 290 0 0 0.25 0.25 {}

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {EN on the upper NMOS: the enable arrives last} 300 -300 0 0 0.2 0.2 {}
+T {MPE 2.4u: the wordline falls soon after a slow EN fall at ss_cold, which ends the access sooner} 300 -320 0 0 0.2 0.2 {}
 T {driver at a fan-out of four into 16 cells and 67 um of line, about 35 fF} 300 -280 0 0 0.2 0.2 {}
 T {NAND NMOS at 0.26 um: at ss_cold the longer lv NMOS carries 1.7 times the current and its threshold spread moves the wordline far less} 300 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPE l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDDL}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=g}

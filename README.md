@@ -16,10 +16,10 @@ pins.
  CLK CEN WEN A[3:0]         D[15:0]                  TRIM[2:0]
   |   |   |    |               |                         |
  +v---v---v----v------+        |                 +-------v--------+
- | sram_ctrl          |  RDEN, WREN             | sram_timer      |
+ | sram_ctrl          |  RDEN, WREN, WE         | sram_timer      |
  | input latches,     |------------------------>| replica bitline |
  | enable latches     |<------------------------| 3-bit trim      |
- +--+-----------+-----+  DONE                   +-------+---------+
+ +--+-----------+-----+  DONE, IDLE             +-------+---------+
     | A, A_N    | PRE_N, FOOT, WE, SARST, DIN           | SAE
  +--v---------+ |  +------------------------------------v--+
  |sram_decoder| WWL, RWL                                   |
@@ -125,6 +125,7 @@ These make targets run longer sweeps whose results are recorded in the design no
 | `make macro-0v65` | the whole macro at VDDL 0.65 V |
 | `make crossings` | the corner crossings, judged by `signoff run` |
 | `make mismatch-order` | the timing-order and power-up rows with 20 mismatch samples at ss_cold and ff_hot (about 70 minutes on three cores) |
+| `make power-blocks` | the macro bench at tt beside a copy of it with a supply for each block: the power by block (`power/sram16x16_power.toml`, deck typed by `scripts/gen_power_blocks.py`) |
 | `make timing` | setup and hold of A, CEN, WEN and D in both directions and the CLK phases at every corner at VDDL 0.72 V (148 CPU minutes, 21 minutes on eight cores, run on commit a41d502) |
 | `make layout-rules` | the project's own measure of the kit's LU.b and wide-metal rules on the drawn array |
 | `make schematic-plots` | the PNG drawings of the cell, sense amplifier, level converter and column periphery |
@@ -144,9 +145,9 @@ plots need matplotlib, which CI does not install.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (cell, column periphery, sense amplifier, level converter, gates) |
-| `spice/` | hand SPICE above the leaves; `sram_array.spice` is typed out by `scripts/gen_array.py` |
+| `spice/` | hand SPICE above the leaves; `sram_array.spice` is typed out by `scripts/gen_array.py`, and the wire-estimate section at the end of `sram_ctrl`, `sram_timer`, `sram_decoder` and `sram_din` by `scripts/wire_estimates.py` |
 | `benches/` | ngspice decks; `pattern.spice`, `preset.spice` and `standby_ic.spice` are typed out by scripts |
-| `scripts/` | generators of the regular netlists and the test pattern |
+| `scripts/` | generators of the regular netlists, the wire estimates, the test pattern and the power-by-block deck |
 | `sram_meas/` | measurements of the benches (errors, clock to Q, split, hold margin), the model's block simulations and the trim, model, march and flow benches |
 | `sram_trim/` | the trim procedure that picks one code per process from the pass maps |
 | `flow/` | the OpenROAD flow's configuration and constraints for the march engine |
@@ -157,5 +158,6 @@ plots need matplotlib, which CI does not install.
 | `layout/` | the Magic script that draws the cell, the column and the array, and the plot script |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the configurations of the corner crossings, which `make crossings` runs through `signoff run` outside CI |
+| `power/` | the configuration of the power by block, run by `make power-blocks` and never by CI |
 | `mismatch/` | the mismatch configuration of the timing order, run by `make mismatch-order` and never by CI |
 | `doc/` | the datasheet, design notes, the design review table and the plots |
