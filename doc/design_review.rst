@@ -292,8 +292,12 @@ row says otherwise, not yet built or covered.
      - The macro bench prints its power by supply. Every net of those blocks gets a wire
        estimate, a recorded run gives the power by block, and the power at tt is cut to
        at most 270 uW with clock to Q at ss_cold at most 4.5 ns at the picked code.
-     - ``power_vddl_uw`` and ``power_vdd_uw`` on the macro bench; the rest is planned, not
-       yet covered
+     - ``power_vddl_uw`` and ``power_vdd_uw`` on the macro bench; the wire-estimate
+       sections of the four netlists, which ``make generated`` checks against
+       ``scripts/wire_estimates.py``; ``make power-blocks`` (design notes, Margin before
+       drawing); and the project row ``power_cut`` on the macro bench, which stands in
+       ``signoff/pending`` with its best figure after three attempts, as does the 4.5 ns
+       cut of clock to Q (``clk_to_q_cut_ss_cold``)
    * - DR38
      - The recorded CIs took 163.1 to 202.1 CPU minutes against 200 on two cores (design
        notes, CPU time of the whole CI), and every
