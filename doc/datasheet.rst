@@ -227,9 +227,12 @@ D's writes 0 into a cell holding 1 or 1 into a cell holding 0. The low phase is 
 high phase that outlasts the access, and it covers the input latches reopening and the next
 decode. Single address bits, other codes and supplies, and mismatch were not characterised.
 ``make timing`` ran on commit a41d502 on 2026-12-26, and the design notes (input timing in
-both directions) give every direction at every corner.
+both directions) give every direction at every corner. That run predates the wire estimates
+and the control's changes of the margin before drawing (design notes), which moved the
+latches' outputs and their reopening; it has not been run again, so these are the figures
+of the earlier circuits.
 
-.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit 6a33f9e (ns)
+.. list-table:: Clock to Q at VDDL 0.72 V, column bench, CI of commit 7fb6575 (ns)
    :header-rows: 1
 
    * - Corner
@@ -237,34 +240,38 @@ both directions) give every direction at every corner.
      - Clock to Q, picked code
      - Clock to Q, default code
    * - tt
-     - 0
-     - 2.433
-     - 2.509
+     - 1
+     - 2.652
+     - 2.677
    * - ss_cold
-     - 0
-     - 4.404
-     - 4.555
+     - 1
+     - 4.904
+     - 4.952
    * - ff_hot
-     - 0
-     - 1.482
-     - 1.522
+     - 1
+     - 1.581
+     - 1.603
    * - sf_cold
-     - 4
-     - 3.177
-     - 3.177
+     - 5
+     - 3.347
+     - 3.283
    * - fs_hot
      - 0
-     - 2.189
-     - 2.236
+     - 2.383
+     - 2.414
 
 At the corners' own supplies the whole macro reads back at 100 MHz with the default code
-(macro bench of the same CI: clock to Q 0.998 ns at ff_hot to 4.754 ns at ss_cold).
+(macro bench of the same CI). Its clock to Q there runs from 1.034 ns at ff_hot to
+5.114 ns at ss_cold, over the 5 ns of the specification at ss_cold: the specification's
+5 ns holds at the code that the trim picks, as the rows judge it, and an untrimmed part at
+ss_cold is 0.114 ns late. These figures include a wire estimate on every net of the
+control, timer, decoder and data latches (design notes, Margin before drawing).
 
 
 Trim
 ----
 
-The replica timer fires the sense enable when its bitline, discharged by 23 + (7 - code)
+The replica timer fires the sense enable when its bitline, discharged by 22 + (7 - code)
 copies of the cell's read stack, turns on the NOR that drives SAE, so each code step is
 one stack and code 0 is the fastest. The default code is 4. The macro passes every corner at
 the default code, and the tester trims each part to the fastest code that still leaves the
@@ -281,13 +288,11 @@ the maps come from the real-number model, whose parameters are simulated at each
 and the extracted worst cell is run at the picked code where the model's split is smallest.
 A code that misses 120 mV there is refused and the next one picked.
 
-The trim bench of the CI of commit 6a33f9e picked code 0 for the tt, ss, ff and fs
-processes and code 4, the default, for sf, and the calibration runs refused no code. The sf
-process keeps the slower code because its model split at 0.72 V and 85 C is the smallest of
-all (120.49 mV on the extracted worst cell at code 4). The other four processes would take
-an earlier code than 0 if there were one, so the trim range no longer reaches their fastest
-usable sense enable (design notes, trim range and the replica fault after the replica
-wordline fix).
+The trim bench of the CI of commit 7fb6575 picked code 1 for the tt, ss and ff processes,
+code 0 for fs and code 5 for sf, and the calibration runs refused no code. The sf process
+takes the slowest code because its model split at 0.72 V and 85 C is the smallest of all.
+With the wire estimates the replica ran fast enough at sf that the trim took code 7, the end
+of the range, until one always-on stack went off (design notes, Margin before drawing).
 
 The table below gives, for every code and corner, whether the model's march passed with a
 worst-cell split of at least 120 mV, that split and the model's clock to Q, at VDDL 0.72 V
@@ -307,23 +312,25 @@ against the code, at each corner's point of the table.
    :width: 100%
 
 A read on the column bench at ss_cold and the picked code: the bitline pair, the sense
-enable and Q15, which turns over about 4.3 ns after the CLK edge.
+enable and Q15 (plot from the CI of commit 7fb6575).
 
 
 Power, standby and margins
 --------------------------
 
 Power at tt, 100 MHz, alternating read and write, drawn at the macro's own VDDL and VDD
-pins, is 267 uW against 300 uW (266.88 uW in the macro bench of the CI of commit 6a33f9e:
-248.66 uW from VDDL and 18.22 uW from VDD, which feeds the level converters and the Q
-drivers that charge the Q loads of 10 fF and a kit buffer's input each). The bench's input
-and Q-load buffers run from a supply of their own and are not counted; with them counted,
-the same circuits read 290.8 uW in the CI of commit cde7ce2. The standby current of the
-array and the 16 column peripheries at ff_hot is under the 1 uA limit, and the hold noise
-margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples (270.0 mV, ff_hot)
-less 6 times the largest sigma (8.39 mV, fs_hot). The sense amplifier's offset sigma is
-5.14 to 5.45 mV over the corners (200 samples each), under the 10 mV limit. These figures
-come from the sign-off table of the CI of commit 6a33f9e (standby 0.920 uA at ff_hot).
+pins, is 296 uW against 300 uW (295.75 uW in the macro bench of the CI of commit 7fb6575:
+277.61 uW from VDDL and 18.14 uW from VDD, which feeds the level converters and the Q
+drivers that charge the Q loads of 10 fF and a kit buffer's input each), with a wire estimate
+on every net of the control, timer, decoder and data latches. Without those estimates the
+circuits of the CI of commit 6a33f9e drew 266.88 uW. The bench's input and Q-load buffers
+run from a supply of their own and are not counted. The design notes (Margin before
+drawing) give the power by block. The standby current of the array and the 16 column
+peripheries at ff_hot is 0.883 uA, under the 1 uA limit, and the hold noise margin at
+0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples less 6 times the largest
+sigma. The sense amplifier's offset sigma is 4.96 to 5.27 mV over the corners (200 samples each),
+under the 10 mV limit. These figures come from the sign-off table of the CI of commit
+7fb6575.
 
 Layout
 ------
@@ -351,31 +358,31 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
      - Source
      - Netlist
    * - bit errors at every corner, clock to Q and power at tt
-     - macro bench, sign-off run of commit 6a33f9e
-     - 16 extracted columns, schematic periphery
+     - macro bench, sign-off run of commit 7fb6575
+     - 16 extracted columns, schematic periphery with a wire estimate on every net
    * - read back, clock to Q and split at 0.72 V, picked and default code
-     - trim bench (column bench), sign-off run of commit 6a33f9e
+     - trim bench (column bench), sign-off run of commit 7fb6575
      - extracted critical column, the other 15 as loads
    * - picked code, trim table, model figures
      - trim and model benches: real-number model, parameters simulated at each point
      - model, calibrated on the extracted column
    * - hold margin, offset sigma (200 samples)
-     - hold and sa_offset benches, sign-off run of commit 6a33f9e
+     - hold and sa_offset benches, sign-off run of commit 7fb6575
      - schematic, kit mismatch
    * - standby current
-     - standby bench (array and periphery), sign-off run of commit 6a33f9e;
+     - standby bench (array and periphery), sign-off run of commit 7fb6575;
        array_standby bench (array alone), sign-off run of ``signoff/sram_array.toml`` in the
        same CI
      - extracted column and array
    * - input timing
      - ``make timing`` on commit a41d502, 2026-12-26 (design notes, input timing in both
-       directions)
+       directions), before the wire estimates and the changes of the control; not rerun
      - extracted critical column
    * - area
-     - sign-off of ``signoff/sram_array.toml`` in the CI of commit 6a33f9e
+     - sign-off of ``signoff/sram_array.toml`` in the CI of commit 7fb6575
      - drawn array
    * - trim table, timer and read plots
      - ``make datasheet-plots`` (``scripts/plot_datasheet.py``) on the sign-off run of commit
-       6a33f9e
+       7fb6575
      - model (table, split plot), schematic timer (delay plot), extracted column (read plot)
 

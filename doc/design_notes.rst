@@ -2829,6 +2829,11 @@ Tried and not kept
      driver, and the timer at ss_cold then fired so late that the model's access was 5.10 ns
      and its split 169 mV at code 0 (``signoff sim ... trim --corner ss_cold`` on that tree,
      stopped after the model runs).
+   - Two of the always-on replica stacks turned off, so that sf, which had taken code 7,
+     picked code 5: at ss_cold a read at code 7 then ran past its period, and the ctrl bench
+     counted a missed read (``signoff sim`` of the ctrl bench at every corner on that tree).
+     With one stack off sf picks code 5 in the CI of 7fb6575, and every read stays inside
+     its period.
 
 Power by block
    ``make power-blocks`` types a copy of the macro bench with a supply for each block
@@ -2892,8 +2897,62 @@ Cut attempts
       gave the same over the power window and then stopped at 661 ns with a collapsed time
       step), clock to Q 4.876 ns at ss_cold at code 0 on a copy of the column bench.
    3. As 2, with two IDLE NORs, five precharge NAND3, the write pull-down at 4 um and one
-      replica stack from always on to off, which is the commit of this step: see the CI
-      figures below.
+      replica stack from always on to off: the circuits of commit 7fb6575. Its CI: 295.75 uW
+      at tt (VDDL 277.61, VDD 18.14), clock to Q at ss_cold 4.904 ns at the picked code 1,
+      every row of the specification met.
+
+   Both cuts stand in ``signoff/pending`` with these best figures (``power_cut``,
+   ``clk_to_q_cut_ss_cold``). At ss_cold the wire adds about 0.3 ns before the wordline and
+   0.2 ns in the replica, and the sense amplifier to Q takes about 1.2 ns; at tt the control
+   and the timer draw 173 uW of the 296, in the lines that cross the macro and the x4 and
+   x16 gates that drive them. A control with fewer, smaller gates that still ends an access
+   in time at ss_cold was not found: at 0.72 V and -20 C every added stage costs 0.4 to
+   0.5 ns, and every removed gate on the tail of an access moved the reopening of the
+   latches or the precharge past the next edge.
+
+Power budget by block
+   At tt, 100 MHz, uW. Measured: ``make power-blocks`` on a clean clone of commit 16bf679, whose circuits are those of
+   7fb6575, run at the lowest priority beside the two CIs; the blocks add up to 295.755 uW,
+   against 295.75 uW at the pins in the macro bench of the CI of 7fb6575, and the copy
+   printed ``unassigned_pct = 0``: nothing was left on the shared supplies.
+   The budget is what each block must reach for the 270 uW cut; the drawn periphery may
+   then add at most 10 uW (the plan's budget for it) and the drawn control, timer, decoder
+   and data latches the remaining 20 uW up to the specification's 300 uW.
+
+   ==========================================  ==========  ======
+   Block                                       Measured    Budget
+   ==========================================  ==========  ======
+   control                                         107.30      90
+   timer                                            66.13      55
+   decoder and wordline drivers                      7.03       8
+   data latches                                     16.19      14
+   array                                             1.48     1.5
+   precharge, equalize and keepers                  41.02      42
+   write drivers' data inverters                     1.74       2
+   sense amplifiers                                 36.75      37
+   level converters (VDD)                            8.54       9
+   Q drivers (VDD)                                   9.60    11.5
+   sum                                             295.76     270
+   ==========================================  ==========  ======
+
+Runs outside CI on the finished tree
+   ``make crossings`` and ``make mismatch-order`` were started on a clean clone of commit
+   16bf679 beside its CI at the lowest priority and stopped unfinished when that CI failed
+   on the cell pull-up fault, to give the CI of 7fb6575 the machine; neither has a verdict
+   for these circuits. Their last verdicts are those of commit 1e4c5e0 (README, notes on the
+   results), before the wire estimates.
+
+CPU time of the CI
+   The CI of 16bf679 on a clean clone with an empty HOME, nproc 8, took 2,479 s of wall time
+   and 14,532 s of user time (242.2 CPU minutes) beside ``make crossings``,
+   ``make mismatch-order`` and ``make power-blocks`` at the lowest priority, and failed on
+   the cell pull-up fault alone. The CI of 7fb6575, which lists that fault in
+   ``signoff/pending``, on a clean clone with an empty HOME, nproc 8, beside ``make
+   power-blocks`` at the lowest priority: exit 0, 422 tests, SIGNOFF PASS for sram_array and
+   SIGNOFF OPEN for sram16x16 with only pending items open, 2,346 s of wall time, 14,255 s
+   of user time (237.6 CPU minutes) and 107 s of system time, over the 200 CPU minutes of the
+   issue. The macro runs took longer with trtol 7 and the wire, and the ctrl bench carries a
+   data latch block in each of its ten copies; the time by bench was not taken.
 
 Measurements
 ------------

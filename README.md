@@ -47,26 +47,27 @@ CI.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| bit errors, whole macro, 100 MHz | 0 | 0 at every corner | CI of 6a33f9e, macro bench |
-| clock to Q at tt, whole macro | 5 ns | 1.800 ns | CI of 6a33f9e, macro bench |
-| power at tt at the macro's VDDL and VDD pins | 300 uW | 266.88 uW (VDDL 248.66, VDD 18.22) | CI of 6a33f9e, macro bench |
-| read back at 0.72 V, picked code | 0 | 0 at every corner | CI of 6a33f9e, trim bench |
-| picked code | | 0 (tt, ss, ff, fs), 4 (sf) | CI of 6a33f9e, trim bench |
-| clock to Q at 0.72 V, picked code | 5 ns | 4.404 ns at ss_cold; 1.482 to 3.177 ns elsewhere | CI of 6a33f9e, trim bench |
-| split at 0.72 V, picked code | 120 mV | 125.91 mV (ff_hot) to 148.13 mV (fs_hot) | CI of 6a33f9e, trim bench |
-| split at 0.72 V, default code (stretch) | 120 mV | 130.45 to 159.27 mV | CI of 6a33f9e, trim bench |
-| clock to Q at 0.72 V, default code (stretch) | 5 ns | 4.555 ns at ss_cold | CI of 6a33f9e, trim bench |
-| bit errors at 0.65 V, tt (stretch) | 0 | 0 | CI of 6a33f9e, trim bench |
-| model against transistors, clock to Q at tt | 15% | 11.3% (model 1.597 ns) | CI of 6a33f9e, model and macro benches |
-| model's split at the default code, every corner | 120 mV | 131.61 mV (sf_cold) to 174.18 mV (ff_hot) | CI of 6a33f9e, model bench |
-| march bench failed checks, reset unknowns | 0 | 0, 0 | CI of 6a33f9e, march bench |
-| flow: violations, setup and hold slack | 0, 0, 0 | 0, 3.84 ns, 0.11 ns | CI of 6a33f9e, flow bench |
-| hold margin, mean - 6 sigma | 40 mV | 219.7 mV | CI of 6a33f9e, hold bench, 200 samples |
-| timing order (replica lead, precharge, latches, write window) | as rows | met at every corner | CI of 6a33f9e, trim bench |
-| input setup and hold, worst direction | none | A setup 2.063 ns, CEN 2.422 ns, WEN 2.532 ns, D 1.375 ns at ss_cold; every hold negative | `make timing` on a41d502 |
+| bit errors, whole macro, 100 MHz | 0 | 0 at every corner | CI of 7fb6575, macro bench |
+| clock to Q at tt, whole macro | 5 ns | 1.917 ns | CI of 7fb6575, macro bench |
+| power at tt at the macro's VDDL and VDD pins | 300 uW | 295.75 uW (VDDL 277.61, VDD 18.14) | CI of 7fb6575, macro bench |
+| power at tt with the wire estimates (project row) | 270 uW | 295.75 uW, missed, in `signoff/pending` | CI of 7fb6575, macro bench |
+| read back at 0.72 V, picked code | 0 | 0 at every corner | CI of 7fb6575, trim bench |
+| picked code | | 1 (tt, ss, ff), 0 (fs), 5 (sf) | CI of 7fb6575, trim bench |
+| clock to Q at 0.72 V, picked code | 5 ns | 4.904 ns at ss_cold; 1.581 to 3.347 ns elsewhere | CI of 7fb6575, trim bench |
+| split at 0.72 V, picked code | 120 mV | 122.54 mV (ff_hot) to 142.45 mV (fs_hot) | CI of 7fb6575, trim bench |
+| split at 0.72 V, default code (stretch) | 120 mV | 125.95 to 151.82 mV | CI of 7fb6575, trim bench |
+| clock to Q at 0.72 V, default code (stretch) | 5 ns | 4.952 ns at ss_cold | CI of 7fb6575, trim bench |
+| bit errors at 0.65 V, tt (stretch) | 0 | 0 | CI of 7fb6575, trim bench |
+| model against transistors, clock to Q at tt | 15% | 10.1% (model 1.723 ns) | CI of 7fb6575, model and macro benches |
+| model's split at the default code, every corner | 120 mV | 127.66 mV (sf_cold) to 162.96 mV (ff_hot) | CI of 7fb6575, model bench |
+| march bench failed checks, reset unknowns | 0 | 0, 0 | CI of 7fb6575, march bench |
+| flow: violations, setup and hold slack | 0, 0, 0 | 0, 3.84 ns, 0.11 ns | CI of 7fb6575, flow bench |
+| hold margin, mean - 6 sigma | 40 mV | 219.7 mV | CI of 7fb6575, hold bench, 200 samples |
+| timing order (replica lead, precharge, latches, write window) | as rows | met at every corner; at ss_cold the latches open again after 6.644 ns against 7 ns | CI of 7fb6575, trim bench |
+| input setup and hold, worst direction | none | A setup 2.063 ns, CEN 2.422 ns, WEN 2.532 ns, D 1.375 ns at ss_cold; every hold negative | `make timing` on a41d502, before the wire estimates; not rerun since |
 
 The array has its own configuration, `signoff/sram_array.toml`, which passed in the CI of
-6a33f9e: DRC and LVS clean, array standby at ff_hot under 1 uA, and an area of 52.73 x
+7fb6575: DRC and LVS clean, array standby at ff_hot under 1 uA, and an area of 52.73 x
 64.83 um (3418.5 um2).
 
 ## Commands
@@ -103,15 +104,29 @@ and they raised the split at the default code, so that doubling the replica's st
 left the model's split at tt at 131.9 mV, over the 120 mV row that was to catch it. That row,
 the model's split at the default code, is now judged at every corner, since the default code
 must read untrimmed everywhere, and the fault takes it to 103.0 mV at sf_cold, where it is
-caught (design notes, the replica fault judged at every corner). Four of the five processes
-now pick the fastest code.
+caught (design notes, the replica fault judged at every corner).
 
-The CI of 6a33f9e took 28.8 minutes of wall time and 173.1 CPU minutes (10,388 s of user
-time, 100 s of system time) on 8 cores (`nproc` 8) with nothing else running. Nearly the
-same work (the circuits of 6a33f9e, with one bench supply fewer and the fault's row at tt
-alone) took 202.1 CPU minutes in the CI of cde7ce2, 193.0 in that of 1e4c5e0 and 174.4 in
-that of 72fc38c. One recorded run thus lies over the 200 CPU minutes that a two-core machine
-allows, and `ci_cpu_time` stays open in `signoff/pending`. Rows and records that are not met
+Every net of the control, timer, decoder and data latches now carries a wire estimate at
+the drawn pitches (design notes, Margin before drawing). The estimates alone took the power
+at tt from 266.88 to 295.75 uW and stopped the column bench at ss_cold, where an access
+then ended about 2 ns later and the bitlines were not back before the next read. The timer
+now gives the control IDLE in place of the replica wordline, the input latches reopen from
+the reset enable latches, and the latches' outputs, the enable latches' reset, the
+precharge and WE drive harder, while the sense amplifiers' isolation and output PMOS and
+the timer's detector shrank. Every row of the specification is met again, at 295.75 uW and
+4.904 ns at ss_cold. The cut to 270 uW and 4.5 ns that the wire still to be drawn needs
+was not reached in three attempts, and both stand in `signoff/pending` with their best
+figures, as does the planted fault of the cell's pull-up length, which the standby row no
+longer catches after the periphery's leakage fell.
+
+The CI of 7fb6575 (exit 0, 422 tests, SIGNOFF PASS for the array and SIGNOFF OPEN for the
+macro, with only the rows of `signoff/pending` open) took 39.1 minutes of wall time and 237.6
+CPU minutes (14,255 s of user time, 107 s of system time) on 8 cores (`nproc` 8), beside one
+run of `make power-blocks` at the lowest priority. That is over the 200 CPU minutes that a
+two-core machine allows. That of 16bf679, the same circuits, took
+41.3 minutes and 242.2 CPU minutes and failed only on the cell pull-up fault, now listed.
+Earlier recorded runs took 173.1 (6a33f9e), 174.4 (72fc38c), 193.0 (1e4c5e0) and 202.1
+(cde7ce2) CPU minutes, so `ci_cpu_time` stays open in `signoff/pending`. Rows and records that are not met
 are listed with their reasons in `signoff/pending`, which CI prints. The datasheet is
 `doc/datasheet.rst`.
 
