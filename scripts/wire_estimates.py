@@ -147,14 +147,11 @@ def section(cell, text):
 
 def place(cell, text):
     """The netlist with its section typed in just before .ends."""
-    out = []
     body = text.splitlines()
     start = next((i for i, l in enumerate(body) if l.startswith(WIRE_START)), None)
     if start is not None:
         end = next(i for i, l in enumerate(body) if l.startswith(WIRE_END))
         body = body[:start] + body[end + 1:]
-        if start > 0 and body[start - 1] == "" and start < len(body) and body[start] == "":
-            del body[start]
     ends = max(i for i, l in enumerate(body) if l.lower().startswith(".ends"))
     out = body[:ends]
     if out and out[-1] != "":
