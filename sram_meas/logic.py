@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "rtl" / "sram16x16_model.sv"
 ENGINE = ROOT / "rtl" / "sram_march.sv"
-MARCH_BENCH = [MODEL, ENGINE, ROOT / "tb" / "march_tb.sv"]
-RESET_BENCH = [ENGINE, ROOT / "tb" / "reset_tb.sv"]
+MARCH_TB = ROOT / "tb" / "march_tb.sv"
+RESET_TB = ROOT / "tb" / "reset_tb.sv"
+MARCH_BENCH = [MODEL, ENGINE, MARCH_TB]
 MODEL_BENCH = [MODEL, ROOT / "tb" / "model_tb.sv"]
 CASES = ROOT / "tests" / "cases" / "model"
 
@@ -19,6 +20,7 @@ ROWS = 16
 COLS = 16
 WORST_ROW = 15
 PASS_MAP_HEADER = ["process", "vddl_v", "temp_c", "code", "clk_to_q_ns"]
+MARCH_SUMMARY = ["cycles", "checks", "failures", "trim_moves"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 COUNT = r"\d+"
@@ -119,11 +121,12 @@ def read_pass_map(path):
 
 # RUNNERS
 def march_once(vvp_file, params_file, outdir):
-    """Run a compiled march bench on one parameter file: pass map paths by code, failures, checks."""
+    """Run a compiled march bench on one parameter file: pass map paths by code, failures, checks
+    and the reads during which TRIM moved."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     text = run_bench(vvp_file, [f"+params={Path(params_file).resolve()}", f"+outdir={outdir.resolve()}"])
-    summary = parse_summary(text, "march", ["cycles", "checks", "failures"], repeated=["passmap"])
+    summary = parse_summary(text, "march", MARCH_SUMMARY, repeated=["passmap"])
     paths = [Path(path) for path in summary["passmap"]]
     if len(paths) != len(CODES):
         raise LogicError(f"the march bench wrote {len(paths)} pass maps, expected {len(CODES)}")
@@ -131,14 +134,14 @@ def march_once(vvp_file, params_file, outdir):
         if not path.is_file():
             raise LogicError(f"pass map {path} was not written")
         check_pass_map(path, code)
-    return paths, int(summary["failures"]), int(summary["checks"])
+    return paths, int(summary["failures"]), int(summary["checks"]), int(summary["trim_moves"])
 
 
 def run_passmaps(params_file, outdir):
     """Pass maps of codes 0 to 7 for one parameter file, and the march bench's failed checks."""
     with tempfile.TemporaryDirectory(prefix="sram_logic_") as build_dir:
         vvp_file = compile_bench(MARCH_BENCH, build_dir, "march")
-        paths, failures, _ = march_once(vvp_file, params_file, outdir)
+        paths, failures, _, _ = march_once(vvp_file, params_file, outdir)
     return paths, failures
 
 
@@ -159,29 +162,40 @@ def run_model_access(params_file, code, row=WORST_ROW):
     return values["clk_to_q_ns"], values["split_mv"]
 
 
-def run_reset(build_dir):
-    vvp_file = compile_bench(RESET_BENCH, build_dir, "reset")
+def run_reset(build_dir, engine=ENGINE):
+    vvp_file = compile_bench([engine, RESET_TB], build_dir, "reset")
     summary = parse_summary(run_bench(vvp_file), "reset", ["samples", "unknowns"])
     if int(summary["samples"]) == 0:
         raise LogicError("the reset test sampled no clock edge")
     return int(summary["unknowns"]), int(summary["samples"])
 
 
-def march(cases_dir, outdir):
-    """Failed checks of the march bench over every parameter file of cases_dir, and the reset test's unknown bits."""
+def most_trim_moves(moves_by_case):
+    """The most reads of one march run during which TRIM moved, over the cases."""
+    if not moves_by_case:
+        raise LogicError("no march run to take the TRIM moves from")
+    return max(moves_by_case.values())
+
+
+def march(cases_dir, outdir, engine=ENGINE):
+    """Failed checks of the march bench over every parameter file of cases_dir, the most reads of
+    one run during which TRIM moved, and the reset test's unknown bits."""
     cases = sorted(Path(cases_dir).glob("*.txt"))
     if not cases:
         raise LogicError(f"no parameter files in {cases_dir}")
     failures = 0
+    moves_by_case = {}
     with tempfile.TemporaryDirectory(prefix="sram_logic_") as build_dir:
-        vvp_file = compile_bench(MARCH_BENCH, build_dir, "march")
+        vvp_file = compile_bench([MODEL, engine, MARCH_TB], build_dir, "march")
         for case in cases:
-            paths, case_failures, checks = march_once(vvp_file, case, Path(outdir) / case.stem)
-            print(f"{case.stem}: {case_failures} of {checks} checks failed, pass maps in {paths[0].parent}")
+            paths, case_failures, checks, moves = march_once(vvp_file, case, Path(outdir) / case.stem)
+            print(f"{case.stem}: {case_failures} of {checks} checks failed, TRIM moved during {moves} reads,"
+                  f" pass maps in {paths[0].parent}")
             failures += case_failures
-        unknowns, samples = run_reset(build_dir)
+            moves_by_case[case.stem] = moves
+        unknowns, samples = run_reset(build_dir, engine)
         print(f"reset test: {unknowns} unknown output bits over {samples} cycles")
-    return failures, unknowns
+    return failures, most_trim_moves(moves_by_case), unknowns
 
 
 def main(argv=None):
@@ -195,14 +209,15 @@ def main(argv=None):
     try:
         if args.out or os.environ.get("SIGNOFF_DIR"):
             out = Path(args.out or os.environ["SIGNOFF_DIR"]) / "passmaps"
-            failures, unknowns = march(args.cases, out)
+            failures, trim_moves, unknowns = march(args.cases, out)
         else:
             with tempfile.TemporaryDirectory(prefix="sram_passmaps_") as out:
-                failures, unknowns = march(args.cases, out)
+                failures, trim_moves, unknowns = march(args.cases, out)
     except (LogicError, OSError) as error:
         print(f"sram_meas.logic: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")
+    print(f"trim_moves = {trim_moves}")
     print(f"unknowns = {unknowns}")
     return 0
 

@@ -42,6 +42,10 @@ module march_tb;
   int          failures;
   int          checks;
   int          cycles;
+  realtime     read_valid_ns [$];            // reads in flight: when Q is valid,
+  logic [2:0]  read_code [$];                // the code at the capturing edge,
+  bit          read_trim_moved [$];          // and whether TRIM has left it since
+  int          trim_moves;
 
   function automatic logic [15:0] failing_bits(input int row, input logic [15:0] word, input int code);
     logic [15:0] bits;
@@ -72,6 +76,7 @@ module march_tb;
       end
     failures = 0;
     checks = 0;
+    trim_moves = 0;
 
     wait (macro.loaded);
     repeat (RESET_CYCLES) @(posedge clk);
@@ -87,6 +92,7 @@ module march_tb;
       $display("march_tb: no done within %0d cycles", DONE_BOUND);
     end
     @(negedge clk);
+    retire_reads(1'b1);
 
     judge();
     for (int code = 0; code < CODES; code++)
@@ -94,6 +100,7 @@ module march_tb;
     $display("march cycles %0d", cycles);
     $display("march checks %0d", checks);
     $display("march failures %0d", failures);
+    $display("march trim_moves %0d", trim_moves);
     $finish;
   end
 
@@ -127,6 +134,34 @@ module march_tb;
       $display("march_tb: unknown report strobe or done at %0t", $time);
     end
   end
+
+  // TRIM DURING READS
+  // The timer takes TRIM while it senses, not at the edge, so a read counts when TRIM leaves
+  // its value at the capturing edge before Q is valid. The model alone would not show it,
+  // since it takes TRIM at the edge.
+  task automatic retire_reads(input bit all_reads);
+    for (int slot = read_valid_ns.size() - 1; slot >= 0; slot--)
+      if (all_reads || read_valid_ns[slot] <= $realtime) begin
+        trim_moves += read_trim_moved[slot];
+        read_valid_ns.delete(slot);
+        read_code.delete(slot);
+        read_trim_moved.delete(slot);
+      end
+  endtask
+
+  always @(posedge clk) begin
+    retire_reads(1'b0);
+    if (rst_n && cen === 1'b0 && wen === 1'b1) begin
+      read_valid_ns.push_back($realtime + macro.clk_to_q_ns(trim));
+      read_code.push_back(trim);
+      read_trim_moved.push_back(1'b0);
+    end
+  end
+
+  always @(trim)
+    for (int slot = 0; slot < read_code.size(); slot++)
+      if (trim !== read_code[slot])
+        read_trim_moved[slot] = 1'b1;
 
   // JUDGEMENT
   // A cell fails at a code when any read of either stored value fails. A read that overruns the

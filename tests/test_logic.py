@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -166,12 +167,13 @@ def test_garbled_pass_map_fails(weak_maps, tmp_path, edit):
 
 
 # SUMMARY
-SUMMARY = "march passmap /tmp/a.txt\nmarch cycles 2564\nmarch checks 2050\nmarch failures 3\n"
+SUMMARY = "march passmap /tmp/a.txt\nmarch cycles 2564\nmarch checks 2050\nmarch failures 3\nmarch trim_moves 2\n"
 
 
 def test_summary_read():
-    values = logic.parse_summary(SUMMARY, "march", ["cycles", "checks", "failures"], repeated=["passmap"])
+    values = logic.parse_summary(SUMMARY, "march", logic.MARCH_SUMMARY, repeated=["passmap"])
     assert values["failures"] == "3"
+    assert values["trim_moves"] == "2"
     assert values["passmap"] == ["/tmp/a.txt"]
 
 
@@ -184,10 +186,12 @@ def test_summary_read():
     SUMMARY.replace("failures 3", "failures  3"),
     SUMMARY.replace("failures 3", "failure 3"),
     SUMMARY + "march \n",
+    SUMMARY.replace("march trim_moves 2\n", ""),
+    SUMMARY.replace("trim_moves 2", "trim_moves x"),
 ])
 def test_garbled_summary_fails(text):
     with pytest.raises(logic.LogicError):
-        logic.parse_summary(text, "march", ["cycles", "checks", "failures"], repeated=["passmap"])
+        logic.parse_summary(text, "march", logic.MARCH_SUMMARY, repeated=["passmap"])
 
 
 # COMMAND
@@ -196,10 +200,12 @@ def run_command(*args):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def test_command_prints_both_figures(tmp_path):
+def test_command_prints_every_figure(tmp_path):
     result = run_command("--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[-2:] == ["failures = 0", "unknowns = 0"]
+    lines = result.stdout.splitlines()[-3:]
+    assert lines[0] == "failures = 0" and lines[2] == "unknowns = 0"
+    assert re.fullmatch(r"trim_moves = \d+", lines[1])
     assert len(list((tmp_path / "passmaps").glob("*/passmap_*.txt"))) == 24
 
 
