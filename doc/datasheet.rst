@@ -279,7 +279,9 @@ worst cell twice 6 sigma of the sense amplifier's offset, 120 mV with the specif
 
 On the tester the march engine (``rtl/sram_march.sv``) drives the macro's pins and runs
 March C- on a solid and a checkerboard background at every code. It reports every failing
-cell, and its bench writes a pass map for each code with the cell's split. The procedure
+cell, and its bench writes a pass map for each code with the cell's split. TRIM drives the
+replica stacks directly, so the engine changes it only in a deselected cycle that follows
+the last read of a code, never while an access is under way. The procedure
 (``python3 -m sram_trim.procedure --sigma-mv 10 FILE...``) reads the maps of the part's
 process at the four corners of the supply and temperature range and picks one code. A code
 qualifies when every cell passes at every point and the smallest split is at least 120 mV,

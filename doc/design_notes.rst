@@ -1230,9 +1230,13 @@ rows). Each element visits all 16 words:
 - up (r0)
 
 A 0 is the row's background word and a 1 its inverse, so every cell is read five times per
-background and holds both values. One march takes 160 accesses and the whole test 2,560, or
-25.6 us at 100 MHz. TRIM moves to the next code together with the first write of its march,
-so the timer has 16 cycles to settle before the first read.
+background and holds both values. One march takes 160 accesses and the whole test 2,560.
+
+TRIM must not move during an access, because the replica stack takes it while the timer
+senses. The edge that captures the last read of a code therefore launches a deselected cycle
+with TRIM unchanged, and TRIM moves to the next code one cycle later, together with the first
+write of that code's march. The timer then has 16 cycles to settle before the first read. The
+seven deselected cycles make the test 2,567 cycles long, or 25.67 us at 100 MHz.
 
 Every pin is a register. An access is set up on the pins in one cycle, the macro latches it at
 the next edge, and Q is sampled at the edge after that, one period after the access began.
@@ -1272,6 +1276,9 @@ against the model's own failure function. It makes these checks:
 - At each code whose clock to Q fits the period, every report must match the next read with
   failing bits, in order, with the same code, row and mask.
 - Every cell must be read holding both values at every code.
+- TRIM must keep its value from the edge that captures a read until the model's Q is
+  valid. The model takes TRIM at the edge, so only this check sees TRIM move during a read.
+  ``trim_moves`` is the most such reads of one run over the parameter files.
 - ``done`` must rise within 2,600 cycles of reset.
 
 It then writes one pass map per code, with each cell's split from the model. The reset test
@@ -1310,6 +1317,18 @@ Write enable inverted
    The first engine drove WEN as the inverse of its read flag, so the first element read
    where it should write and every later element swapped reads and writes. Every cell was
    reported failing (5,600 failed checks on the passing case). WEN now follows the read flag.
+
+TRIM moved under the last read of each code
+   The first engine registered TRIM of the next code with the first write of that code's
+   march. That write is launched at the edge that captures the last read of the code before
+   (row 15 of up (r0) on the checkerboard), so the timer sensed that read at the next code
+   while the compare filed it under the old one, at 7 of the 1,280 reads of a run. A failure
+   that shows only in that read would be filed under the wrong code. The model takes TRIM at
+   the edge, so the march bench passed. The bench now counts the reads during which TRIM
+   moves before Q is valid, and on the first engine it counted 7 in each of the three
+   parameter files (commit e94dcf7). The engine now launches a deselected cycle at each code
+   change, and the count is 0. The planted fault ``tests/faults/march_trim_launch.patch``
+   removes that cycle again.
 
 Icarus 13
    ``$isunknown`` of a concatenation returns 1 even when every bit is known, so the bench

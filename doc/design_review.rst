@@ -334,6 +334,12 @@ row says otherwise, not yet built or covered.
        capacitance in ``sram_colload``, a staged VDD header and VDD-swing inputs in the
        pin table.
      - planned, not yet covered
+   * - DR42
+     - The next code's TRIM is launched at the edge that captures a code's last read, so
+       that read is sensed at the next code.
+     - minor
+     - A deselected cycle at each code change.
+     - ``march_trim_static`` on the march bench, fault ``march_trim_launch``
    * - C1
      - The input latches reopen at the falling CLK edge while a long access at ss_cold with a
        3 ns high phase is still writing, so new data reaches the write drivers.

@@ -27,6 +27,7 @@ module sram_march (
   logic [2:0] element;
   logic [3:0] step;
   logic       second;          // second operation of a two-operation element
+  logic       code_change;     // deselected cycle before TRIM moves
 
   // ELEMENT TABLE
   // Elements: up(w0) up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) up(r0)
@@ -84,6 +85,9 @@ module sram_march (
   // SEQUENCER
   // A read drives its expected word on D, which the macro ignores, so the pin registers are
   // also the first stage of the compare.
+  // The timer takes TRIM while it senses, and the edge that captures the last read of a code
+  // is the edge that launches the next operation. A deselected cycle is therefore launched
+  // there with TRIM held, and TRIM moves one cycle later, when no access is under way.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       running <= 1'b1;
@@ -92,11 +96,16 @@ module sram_march (
       element <= '0;
       step <= '0;
       second <= 1'b0;
+      code_change <= 1'b0;
       cen <= 1'b1;
       wen <= 1'b1;
       a <= '0;
       d <= '0;
       trim <= '0;
+    end else if (code_change) begin
+      cen <= 1'b1;
+      wen <= 1'b1;
+      code_change <= 1'b0;
     end else if (running) begin
       cen <= 1'b0;
       wen <= is_read;
@@ -116,6 +125,7 @@ module sram_march (
             if (checkerboard) begin
               code <= code + 3'd1;
               running <= code != 3'd7;
+              code_change <= code != 3'd7;
             end
           end
         end

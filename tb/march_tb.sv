@@ -7,7 +7,7 @@ module march_tb;
   localparam int COLS = 16;
   localparam int CODES = 8;
   localparam int RESET_CYCLES = 4;
-  localparam int DONE_BOUND = 2600;   // cycles after reset, against 2564 for the march
+  localparam int DONE_BOUND = 2600;   // cycles after reset, against 2571 for the march
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;

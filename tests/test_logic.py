@@ -1,4 +1,4 @@
-import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -194,6 +194,35 @@ def test_garbled_summary_fails(text):
         logic.parse_summary(text, "march", logic.MARCH_SUMMARY, repeated=["passmap"])
 
 
+# TRIM DURING READS
+def engine_with_fault(tmp_path, fault):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    result = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / fault)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return tmp_path / "rtl" / "sram_march.sv"
+
+
+# Codes 0 to 6 each end on a read whose capturing edge launches the next code's first write.
+def test_trim_moving_with_the_next_write_is_counted_once_per_code_change(tmp_path):
+    engine = engine_with_fault(tmp_path, "march_trim_launch.patch")
+    assert logic.march(CASES, tmp_path / "out", engine=engine) == (0, 7, 0)
+
+
+def test_trim_is_static_during_every_read(tmp_path):
+    assert logic.march(CASES, tmp_path) == (0, 0, 0)
+
+
+@pytest.mark.parametrize("moves_by_case", [{"first": 2, "second": 7}, {"first": 7, "second": 2}])
+def test_most_trim_moves_over_the_cases(moves_by_case):
+    assert logic.most_trim_moves(moves_by_case) == 7
+
+
+def test_no_case_gives_no_trim_moves():
+    with pytest.raises(logic.LogicError):
+        logic.most_trim_moves({})
+
+
 # COMMAND
 def run_command(*args):
     return subprocess.run([sys.executable, "-m", "sram_meas.logic", "march", *args],
@@ -203,9 +232,7 @@ def run_command(*args):
 def test_command_prints_every_figure(tmp_path):
     result = run_command("--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()[-3:]
-    assert lines[0] == "failures = 0" and lines[2] == "unknowns = 0"
-    assert re.fullmatch(r"trim_moves = \d+", lines[1])
+    assert result.stdout.splitlines()[-3:] == ["failures = 0", "trim_moves = 0", "unknowns = 0"]
     assert len(list((tmp_path / "passmaps").glob("*/passmap_*.txt"))) == 24
 
 
