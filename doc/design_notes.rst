@@ -1173,12 +1173,10 @@ March engine through the stock OpenROAD flow
       * - cores
         - ``NUM_CORES`` from the environment, 2 by default
 
-   ``signoff sim signoff/sram16x16.toml flow --corner tt --out
-   build/trim-procedure/flow`` on commit 5526739 with the engine's RTL of commit 7880ab8
-   (``rtl/sram_march.sv``, which reaches this project from the logic branch) on 2026-12-25,
-   with ``NUM_CORES=2``. It took 59.9 s of wall time and 74.3 s of CPU time (60.9 s user,
-   13.4 s system, ``/usr/bin/time``) on the 8-core machine, with other runs sharing it.
-   The three rows were met.
+   ``signoff sim signoff/sram16x16.toml flow --corner tt`` on commit 037f00c, run on
+   2026-12-26 with ``NUM_CORES=2``, took 94 s of wall time and 117 s of CPU time as
+   ``sram_meas.flow`` printed them, on the 8-core machine with no other run sharing it. The
+   three rows were met.
 
    .. list-table::
       :header-rows: 1
@@ -1188,21 +1186,21 @@ March engine through the stock OpenROAD flow
         - fast
         - Printed
       * - setup slack (ns)
-        - 3.8424
-        - 4.5448
-        - 3.8424
+        - 3.8761
+        - 4.5610
+        - 3.8761
       * - hold slack (ns)
-        - 0.2775
-        - 0.1146
-        - 0.1146
+        - 0.2794
+        - 0.1130
+        - 0.1130
       * - router violations
         -
         -
         - 0
 
-   The flow's own final report gave 3.842 and 0.114 ns. The block holds 59 flip-flops,
-   220 multi-input cells, 21 clock buffers and 87 buffers from timing repair on a die of
-   153.22 x 153.22 um (47% of the core used). The flow's antenna check found no violation,
+   The flow's own final report gave 3.88 and 0.11 ns. The block holds 60 flip-flops,
+   222 multi-input cells, 21 clock buffers and 82 buffers from timing repair on a die of
+   152.98 x 152.98 um (46% of the core used). The global router found no antenna violation,
    and ``report_check_types`` found no slew, capacitance or fanout violation on the final
    database. The GDS was not streamed or checked, the flow's LVS not run and the block
    not judged by signoff's own timing checks, because the logic has no configuration of kind block.
@@ -1264,7 +1262,7 @@ fail_mask      output     16     bits of that read that differ from the expected
 done           output     1      the test is over
 =============  =========  =====  =====================================================
 
-Yosys (``read_slang``, ``synth -top sram_march``) maps it to 145 cells, 59 of them
+Yosys (``read_slang``, ``synth -top sram_march``) maps it to 149 cells, 60 of them
 flip-flops with synchronous reset, and no latch. A test in ``tests/test_logic.py`` repeats
 that synthesis.
 
@@ -1287,14 +1285,16 @@ for 20 cycles, floating for 10 and random with x and z bits for 30 (fixed seed).
 x and z bits of all 50 output bits at the falling edge of every cycle after the first rising
 edge of reset, 64 cycles in all.
 
-``signoff sim signoff/sram16x16.toml march --corner tt`` on commit bc0c866, run on
-2026-12-25, met both rows in 2.5 s of wall time on one core. The three parameter files of
+``signoff sim signoff/sram16x16.toml march --corner tt`` on commit 037f00c, run on
+2026-12-26, met the three rows in 4 s of wall time. The three parameter files of
 ``tests/cases/model/`` gave 0 failed checks of 2,050 (every cell passes), 2,475 (columns 3 and
 9 with offsets of 9.1 and -12.3 mV fail 20 to 14 cells at codes 0 to 4, and code 7 overruns
 the period with 10.783 ns) and 2,290 (the split clamps to zero at codes 0 and 1, so all 256
-cells fail there). The reset test counted 0 unknown bits. With the planted fault, the compare
-inverted, the same bench counted 8,888 failed checks (signoff's fault check, run on a
-configuration that holds only the march bench and this fault).
+cells fail there), and TRIM moved during no read. Each run took 2,571 cycles from reset to
+``done``. The reset test counted 0 unknown bits. Signoff's fault check, run on the same
+commit on a configuration that holds only the march bench, its two rows and the two planted
+faults of the engine, caught both: with the compare inverted the bench counted 8,888 failed
+checks, and without the deselected cycle TRIM moved during 7 reads.
 The parameter files are written by hand to cover these cases, and none comes from a block
 simulation yet.
 
