@@ -99,8 +99,15 @@ address is decoded before the edge. The edge starts a self-timed access.
 
 Every write writes a whole word. The latches reopen only once the access has ended, so the
 next address may change as soon as the hold time allows. Q is unknown from power-up until
-the first read. The macro needs no reset, since it enters precharge within one clock period
-of power-up from any state of its latches.
+the first read. The macro needs no reset, but its first accesses after power-up can be lost,
+so CEN must stay high for the first clock cycles after power-up. In one run outside CI at
+ss_cold (the whole macro with its extracted array, one mismatch sample, VDDL and VDD ramped
+together from 0 V in 10 ns), the enable latches, the replica bitline and the sense enable
+came up at intermediate levels and held precharge off for over one clock period. A write at
+the first edge was not performed when CLK stayed low for one period after the ramp, and a
+write at the second edge was not performed when CLK ran from the end of the ramp. Every
+later access of both runs was right. The number of cycles was not characterised at other
+corners, ramps or mismatch samples.
 
 Operating conditions
 --------------------
@@ -134,7 +141,8 @@ Timing
 
 All times are at VDDL 0.72 V, the worst supply for the access, and at each corner's VDD and
 temperature. Inputs are referred to the 50% points of 0.1 ns edges at the inputs of the
-driving buffers, and Q is loaded by a kit buffer and 10 fF.
+driving buffers, and Q is loaded by a kit buffer and 10 fF. Clock to Q is taken from CLK at
+the macro's pin to Q at half of VDD.
 
 .. list-table:: Input timing, trim code 4, make timing on commit a41d502 (ns)
    :header-rows: 1
@@ -327,9 +335,10 @@ drivers that charge the Q loads of 10 fF and a kit buffer's input each), with a 
 on every net of the control, timer, decoder and data latches. Without those estimates the
 circuits of the CI of commit 6a33f9e drew 266.88 uW. The bench's input and Q-load buffers
 run from a supply of their own and are not counted. The design notes (Margin before
-drawing) give the power by block. The standby current of the array and the 16 column
-peripheries at ff_hot is 0.883 uA, under the 1 uA limit, and the hold noise margin at
-0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples less 6 times the largest
+drawing) give the power by block. At ff_hot the array and the 16 column peripheries draw
+0.883 uA from VDDL, without the level converters' current from VDD. The specification's
+1 uA applies to the array alone, which meets it (sign-off of the array). The hold noise
+margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples less 6 times the largest
 sigma. The sense amplifier's offset sigma is 4.96 to 5.27 mV over the corners (200 samples each),
 under the 10 mV limit. These figures come from the sign-off table of the CI of commit
 7fb6575.

@@ -340,6 +340,12 @@ row says otherwise, not yet built or covered.
      - minor
      - A deselected cycle at each code change.
      - ``march_trim_static`` on the march bench, fault ``march_trim_launch``
+   * - DR43
+     - The datasheet promised power-up without lost accesses, standby under 1 uA without the
+       VDD current, and gave no start point for clock to Q.
+     - minor
+     - The three sentences say what the runs show.
+     - datasheet only, no new run
    * - C1
      - The input latches reopen at the falling CLK edge while a long access at ss_cold with a
        3 ns high phase is still writing, so new data reaches the write drivers.
