@@ -337,7 +337,8 @@ circuits of the CI of commit 6a33f9e drew 266.88 uW. The bench's input and Q-loa
 run from a supply of their own and are not counted. The design notes (Margin before
 drawing) give the power by block. At ff_hot the array and the 16 column peripheries draw
 0.883 uA from VDDL, without the level converters' current from VDD. The specification's
-1 uA applies to the array alone, which meets it (sign-off of the array). The hold noise
+1 uA applies to the array alone, which draws 0.462 uA at ff_hot on its drawn and extracted
+netlist (sign-off of the array in the CI of commit bddb91d). The hold noise
 margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples less 6 times the largest
 sigma. The sense amplifier's offset sigma is 4.96 to 5.27 mV over the corners (200 samples each),
 under the 10 mV limit. These figures come from the sign-off table of the CI of commit
@@ -383,7 +384,7 @@ bench holds it, and the periphery is the schematic with estimated wire loads.
    * - standby current
      - standby bench (array and periphery), sign-off run of commit 7fb6575;
        array_standby bench (array alone), sign-off run of ``signoff/sram_array.toml`` in the
-       same CI
+       CI of commit bddb91d
      - extracted column and array
    * - input timing
      - ``make timing`` on commit a41d502, 2026-12-26 (design notes, input timing in both

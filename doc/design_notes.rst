@@ -2969,9 +2969,27 @@ CPU time of the CI
    ``signoff/pending``, on a clean clone with an empty HOME, nproc 8, beside ``make
    power-blocks`` at the lowest priority: exit 0, 422 tests, SIGNOFF PASS for sram_array and
    SIGNOFF OPEN for sram16x16 with only pending items open, 2,346 s of wall time, 14,255 s
-   of user time (237.6 CPU minutes) and 107 s of system time, over the 200 CPU minutes of the
-   issue. The macro runs took longer with trtol 7 and the wire, and the ctrl bench carries a
-   data latch block in each of its ten copies; the time by bench was not taken.
+   of user time (237.6 CPU minutes) and 107 s of system time, over the 200 CPU minutes
+   allowed. The macro runs took longer with trtol 7 and the wire, and the ctrl bench carries a
+   data latch block in each of its ten copies. The time by bench was not taken.
+
+   The CI of bddb91d (the march engine's deselected cycle and the datasheet corrections, on
+   the decks and circuits of 7fb6575) ran on a clean clone with an empty HOME, nproc 8, on
+   2026-12-26 with nothing else running. It ended with exit 0, 429 tests, SIGNOFF PASS for
+   sram_array and SIGNOFF OPEN for sram16x16 with only pending items open, and took 3,461 s
+   of wall time, 21,434 s of user time (357.2 CPU minutes) and 162 s of system time. From
+   the times of its run folders (each run folder's first to last file, one core a run), the
+   five macro runs took 1,402 to 1,712 s each (127.7 min), the trim bench 1,674 to 1,957 s a
+   corner and 797 s at 0.65 V (165.5 min), the control bench 24.9 min, the offset bench
+   17.5 min, the hold bench 9.7 min, the model bench 4.9 min, the flow 1.5 min and the
+   standby bench 0.4 min, 352.2 min in all. The faults check took 159 s of wall time.
+
+   Since 7fb6575 the CI gained one planted fault that reruns the march bench (about 4 s) and
+   tests of about 5 s, and no deck, netlist or analog bench changed. The rise of 119.6 CPU
+   minutes therefore does not come from added work. The flow bench of the engine before the
+   change (commit 8180826), run alone after this CI, took 96 s of CPU time against 74.3 s
+   recorded on 2026-12-25 with other runs sharing the machine, so the same work ran more
+   slowly on the machine of this run than on that of the earlier ones.
 
 Measurements
 ------------

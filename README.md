@@ -37,13 +37,15 @@ pins.
 
 ## Results
 
-The figures come from the CI run of commit 6a33f9e (`.ci/run` on a clean clone with an empty
-HOME, 2026-12-26): exit 0, 405 tests passed, SIGNOFF PASS on sram_array and SIGNOFF OPEN on
-sram16x16, where every row of the specification is met, all three planted faults are caught
-and only items of `signoff/pending` are open. The trim rows come from the column bench
-(extracted critical column 15 with the load of the other 15) at VDDL 0.72 V and the code that
-the trim procedure picks for each process. The input timing comes from `make timing`, outside
-CI.
+The figures come from CI runs (`.ci/run` on a clean clone with an empty HOME), each named in
+the table. The last, that of commit bddb91d on 2026-12-26, ended with exit 0, 429 tests
+passed, SIGNOFF PASS on sram_array and SIGNOFF OPEN on sram16x16, where every row of the
+specification is met and only the items of `signoff/pending` are open. Three of the four planted faults are caught, and the cell
+pull-up fault escapes, as listed there. Its circuits and benches are those of 7fb6575, and it
+gave the same figures on every row that the table names with that run. The trim rows come
+from the column bench (extracted critical column 15 with the load of the other 15) at VDDL
+0.72 V and the code that the trim procedure picks for each process. The input timing comes
+from `make timing`, outside CI.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -60,15 +62,16 @@ CI.
 | bit errors at 0.65 V, tt (stretch) | 0 | 0 | CI of 7fb6575, trim bench |
 | model against transistors, clock to Q at tt | 15% | 10.1% (model 1.723 ns) | CI of 7fb6575, model and macro benches |
 | model's split at the default code, every corner | 120 mV | 127.66 mV (sf_cold) to 162.96 mV (ff_hot) | CI of 7fb6575, model bench |
-| march bench failed checks, reset unknowns | 0 | 0, 0 | CI of 7fb6575, march bench |
-| flow: violations, setup and hold slack | 0, 0, 0 | 0, 3.84 ns, 0.11 ns | CI of 7fb6575, flow bench |
+| march bench failed checks, reset unknowns | 0 | 0, 0 | CI of bddb91d, march bench |
+| reads during which TRIM moves before Q is valid (project row) | 0 | 0 | CI of bddb91d, march bench |
+| flow: violations, setup and hold slack | 0, 0, 0 | 0, 3.88 ns, 0.11 ns | CI of bddb91d, flow bench |
 | hold margin, mean - 6 sigma | 40 mV | 219.7 mV | CI of 7fb6575, hold bench, 200 samples |
 | timing order (replica lead, precharge, latches, write window) | as rows | met at every corner; at ss_cold the latches open again after 6.644 ns against 7 ns | CI of 7fb6575, trim bench |
 | input setup and hold, worst direction | none | A setup 2.063 ns, CEN 2.422 ns, WEN 2.532 ns, D 1.375 ns at ss_cold; every hold negative | `make timing` on a41d502, before the wire estimates; not rerun since |
 
 The array has its own configuration, `signoff/sram_array.toml`, which passed in the CI of
-7fb6575: DRC and LVS clean, array standby at ff_hot under 1 uA, and an area of 52.73 x
-64.83 um (3418.5 um2).
+bddb91d: DRC and LVS clean, array standby at ff_hot 0.462 uA against 1 uA, and an area of
+52.73 x 64.83 um (3418.5 um2).
 
 ## Commands
 
@@ -119,13 +122,15 @@ was not reached in three attempts, and both stand in `signoff/pending` with thei
 figures, as does the planted fault of the cell's pull-up length, which the standby row no
 longer catches after the periphery's leakage fell.
 
-The CI of 7fb6575 (exit 0, 422 tests, SIGNOFF PASS for the array and SIGNOFF OPEN for the
-macro, with only the rows of `signoff/pending` open) took 39.1 minutes of wall time and 237.6
-CPU minutes (14,255 s of user time, 107 s of system time) on 8 cores (`nproc` 8), beside one
-run of `make power-blocks` at the lowest priority. That is over the 200 CPU minutes that a
-two-core machine allows. That of 16bf679, the same circuits, took
-41.3 minutes and 242.2 CPU minutes and failed only on the cell pull-up fault, now listed.
-Earlier recorded runs took 173.1 (6a33f9e), 174.4 (72fc38c), 193.0 (1e4c5e0) and 202.1
+The CI of bddb91d took 57.7 minutes of wall time and 357.2 CPU minutes (21,434 s of user
+time, 162 s of system time) on 8 cores (`nproc` 8), with nothing else running. It runs the
+decks and circuits of 7fb6575, whose CI (exit 0, 422 tests, SIGNOFF OPEN for the macro with
+only the rows of `signoff/pending` open) took 39.1 minutes of wall time and 237.6 CPU minutes
+(14,255 s of user time, 107 s of system time) beside one run of `make power-blocks` at the
+lowest priority. The work added since is about 10 CPU seconds, and the design notes (CPU
+time of the CI) give the time by bench. Both are over the 200 CPU minutes that a two-core
+machine allows. That of 16bf679, the same circuits, took 41.3 minutes and 242.2 CPU minutes
+and failed only on the cell pull-up fault, now listed. Earlier recorded runs took 173.1 (6a33f9e), 174.4 (72fc38c), 193.0 (1e4c5e0) and 202.1
 (cde7ce2) CPU minutes, so `ci_cpu_time` stays open in `signoff/pending`. Rows and records that are not met
 are listed with their reasons in `signoff/pending`, which CI prints. The datasheet is
 `doc/datasheet.rst`.
