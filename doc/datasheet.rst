@@ -100,14 +100,14 @@ address is decoded before the edge. The edge starts a self-timed access.
 Every write writes a whole word. The latches reopen only once the access has ended, so the
 next address may change as soon as the hold time allows. Q is unknown from power-up until
 the first read. The macro needs no reset, but its first accesses after power-up can be lost,
-so CEN must stay high for the first clock cycles after power-up. In one run outside CI at
-ss_cold (the whole macro with its extracted array, one mismatch sample, VDDL and VDD ramped
-together from 0 V in 10 ns), the enable latches, the replica bitline and the sense enable
-came up at intermediate levels and held precharge off for over one clock period. A write at
-the first edge was not performed when CLK stayed low for one period after the ramp, and a
-write at the second edge was not performed when CLK ran from the end of the ramp. Every
-later access of both runs was right. The number of cycles was not characterised at other
-corners, ramps or mismatch samples.
+so CEN must stay high for the first clock cycles after power-up. In one run outside CI, not
+kept as a bench of the project, at ss_cold (the whole macro with its extracted array, one
+mismatch sample, VDDL and VDD ramped together from 0 V in 10 ns), the enable latches, the
+replica bitline and the sense enable came up at intermediate levels and held precharge off
+for over one clock period. A write at the first edge was not performed when CLK stayed low
+for one period after the ramp, and a write at the second edge was not performed when CLK ran
+from the end of the ramp. Every later access of both runs was right. The number of cycles
+was not characterised at other corners, ramps or mismatch samples.
 
 Operating conditions
 --------------------
@@ -331,18 +331,17 @@ Power, standby and margins
 Power at tt, 100 MHz, alternating read and write, drawn at the macro's own VDDL and VDD
 pins, is 296 uW against 300 uW (295.75 uW in the macro bench of the CI of commit 7fb6575:
 277.61 uW from VDDL and 18.14 uW from VDD, which feeds the level converters and the Q
-drivers that charge the Q loads of 10 fF and a kit buffer's input each), with a wire estimate
-on every net of the control, timer, decoder and data latches. Without those estimates the
-circuits of the CI of commit 6a33f9e drew 266.88 uW. The bench's input and Q-load buffers
-run from a supply of their own and are not counted. The design notes (Margin before
-drawing) give the power by block. At ff_hot the array and the 16 column peripheries draw
-0.883 uA from VDDL, without the level converters' current from VDD. The specification's
+drivers that charge the Q loads of 10 fF and a kit buffer's input each), with a wire
+estimate on every net of the control, timer, decoder and data latches. Without those
+estimates the circuits of the CI of commit 6a33f9e drew 266.88 uW. The bench's input and
+Q-load buffers run from a supply of their own and are not counted. The design notes (Margin
+before drawing) give the power by block. At ff_hot the array and the 16 column peripheries
+draw 0.883 uA from VDDL, without the level converters' current from VDD. The specification's
 1 uA applies to the array alone, which draws 0.462 uA at ff_hot on its drawn and extracted
-netlist (sign-off of the array in the CI of commit bddb91d). The hold noise
-margin at 0.72 V is 219.7 mV as the lowest mean of 200 mismatch samples less 6 times the largest
-sigma. The sense amplifier's offset sigma is 4.96 to 5.27 mV over the corners (200 samples each),
-under the 10 mV limit. These figures come from the sign-off table of the CI of commit
-7fb6575.
+netlist (sign-off of the array in the CI of commit bddb91d). The hold noise margin at 0.72 V
+is 219.7 mV as the lowest mean of 200 mismatch samples less 6 times the largest sigma. The
+sense amplifier's offset sigma is 4.96 to 5.27 mV over the corners (200 samples each), under
+the 10 mV limit. These figures come from the sign-off table of the CI of commit 7fb6575.
 
 Layout
 ------

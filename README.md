@@ -40,12 +40,12 @@ pins.
 The figures come from CI runs (`.ci/run` on a clean clone with an empty HOME), each named in
 the table. The last, that of commit bddb91d on 2026-12-26, ended with exit 0, 429 tests
 passed, SIGNOFF PASS on sram_array and SIGNOFF OPEN on sram16x16, where every row of the
-specification is met and only the items of `signoff/pending` are open. Three of the four planted faults are caught, and the cell
-pull-up fault escapes, as listed there. Its circuits and benches are those of 7fb6575, and it
-gave the same figures on every row that the table names with that run. The trim rows come
-from the column bench (extracted critical column 15 with the load of the other 15) at VDDL
-0.72 V and the code that the trim procedure picks for each process. The input timing comes
-from `make timing`, outside CI.
+specification is met and only the items of `signoff/pending` are open. Three of the four
+planted faults are caught, and the cell pull-up fault escapes, as listed there. Its circuits
+and benches are those of 7fb6575, and it gave the same figures on every row that the table
+names with that run. The trim rows come from the column bench (extracted critical column 15
+with the load of the other 15) at VDDL 0.72 V and the code that the trim procedure picks for
+each process. The input timing comes from `make timing`, outside CI.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -125,14 +125,15 @@ longer catches after the periphery's leakage fell.
 The CI of bddb91d took 57.7 minutes of wall time and 357.2 CPU minutes (21,434 s of user
 time, 162 s of system time) on 8 cores (`nproc` 8), with nothing else running. It runs the
 decks and circuits of 7fb6575, whose CI (exit 0, 422 tests, SIGNOFF OPEN for the macro with
-only the rows of `signoff/pending` open) took 39.1 minutes of wall time and 237.6 CPU minutes
-(14,255 s of user time, 107 s of system time) beside one run of `make power-blocks` at the
-lowest priority. The work added since is about 10 CPU seconds, and the design notes (CPU
-time of the CI) give the time by bench. Both are over the 200 CPU minutes that a two-core
-machine allows. That of 16bf679, the same circuits, took 41.3 minutes and 242.2 CPU minutes
-and failed only on the cell pull-up fault, now listed. Earlier recorded runs took 173.1 (6a33f9e), 174.4 (72fc38c), 193.0 (1e4c5e0) and 202.1
-(cde7ce2) CPU minutes, so `ci_cpu_time` stays open in `signoff/pending`. Rows and records that are not met
-are listed with their reasons in `signoff/pending`, which CI prints. The datasheet is
+only the rows of `signoff/pending` open) took 39.1 minutes of wall time and 237.6 CPU
+minutes (14,255 s of user time, 107 s of system time) beside one run of `make power-blocks`
+at the lowest priority. The work added since is about 10 CPU seconds, and the design notes
+(CPU time of the CI) give the time by bench. Both are over the 200 CPU minutes that a
+two-core machine allows. That of 16bf679, the same circuits, took 41.3 minutes and 242.2 CPU
+minutes and failed only on the cell pull-up fault, now listed. Earlier recorded runs took
+173.1 (6a33f9e), 174.4 (72fc38c), 193.0 (1e4c5e0) and 202.1 (cde7ce2) CPU minutes, so
+`ci_cpu_time` stays open in `signoff/pending`. Rows and records that are not met are listed
+with their reasons in `signoff/pending`, which CI prints. The datasheet is
 `doc/datasheet.rst`.
 
 ## Runs outside CI
